@@ -1,0 +1,59 @@
+import pytest
+
+from meas import search
+
+
+def test_step_is_found_within_the_final_bracket():
+    calls = []
+
+    def above(x):
+        calls.append(x)
+        return x > 0.37
+
+    found = search.bisect(above, 0.0, 1.0, 12)
+    assert found == pytest.approx(0.37, abs=1.0 / 2**12)
+    assert len(calls) == 14
+
+
+def test_falling_step_and_reversed_bracket():
+    assert search.bisect(lambda x: x < -0.2, 1.0, -1.0, 16) == pytest.approx(-0.2, abs=1e-4)
+
+
+def test_a_factor_of_two_is_caught():
+    found = search.bisect(lambda x: x > 0.11, 0.0, 0.5, 10)
+    assert found == pytest.approx(0.11, rel=0.01)
+    assert not found == pytest.approx(0.22, rel=0.2)
+
+
+def test_bracket_without_a_change_fails():
+    with pytest.raises(search.SearchError, match="no change"):
+        search.bisect(lambda x: x > 2.0, 0.0, 1.0, 8)
+
+
+def test_empty_bracket_and_no_iterations_fail():
+    with pytest.raises(search.SearchError):
+        search.bisect(lambda x: x > 0.5, 1.0, 1.0, 8)
+    with pytest.raises(search.SearchError):
+        search.bisect(lambda x: x > 0.5, 0.0, 1.0, 0)
+
+
+def test_figures_are_read_from_simulator_output():
+    text = "Circuit: core\nvdiff               =  1.234000e-04 at=  2.00e-06\nflag = 1.2\n"
+    assert search.figures(text, ["vdiff", "flag"]) == {"vdiff": pytest.approx(1.234e-4), "flag": 1.2}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(search.SearchError, match="flag"):
+        search.figures("vdiff = 1e-4\n", ["vdiff", "flag"])
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(search.SearchError, match="not a number"):
+        search.figures("vdiff = failed\nflag = 0\n", ["vdiff", "flag"])
+    with pytest.raises(search.SearchError):
+        search.figures("vdiff = nan\nflag = 0\n", ["vdiff", "flag"])
+
+
+def test_conflicting_figures_fail():
+    with pytest.raises(search.SearchError, match="twice"):
+        search.figures("flag = 0\nflag = 1.2\n", ["flag"])
