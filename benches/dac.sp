@@ -76,7 +76,7 @@ Vsample sample_mark 0 pwl(0 0 1.6u 0 2.49u 0 2.99u 0 3.49u 0 3.99u 0 4.49u 0 4.9
 
 .control
 set num_threads=1
-save v(sense_p) v(sense_n) v(xdac.lsb_p) v(xdac.lsb_n)
+save v(sense_p) v(sense_n) v(xdac.lsb_p) v(xdac.lsb_n) v(avdd)
 define sample(x, t, at) mean(x * (t ge at - 0.5n) * (t le at + 0.5n)) / mean((t ge at - 0.5n) * (t le at + 0.5n))
 define lowest(x, t, t1, t2) vecmin(x + 10 * ((t lt t1) + (t gt t2)))
 define highest(x, t, t1, t2) vecmax(x - 10 * ((t lt t1) + (t gt t2)))
@@ -84,28 +84,43 @@ define highest(x, t, t1, t2) vecmax(x - 10 * ((t lt t1) + (t gt t2)))
 * d = 0
 tran 2n 35u 0 50n
 let vd = v(sense_p) - v(sense_n)
+
+* steps and settling in LSB
 let lsb = sample(vd, time, 2.49u) - sample(vd, time, 2.99u)
 let lsb_mv = 1000 * lsb
 let step_511_512_lsb = (sample(vd, time, 3.49u) - sample(vd, time, 3.99u)) / lsb
 let step_31_32_lsb = (sample(vd, time, 4.49u) - sample(vd, time, 4.99u)) / lsb
 let excite_settle_lsb = abs(sample(vd, time, 1.6u) - sample(vd, time, 2.49u)) / lsb
 let dac_settle_lsb = abs(sample(vd, time, 5.1u) - sample(vd, time, 5.49u)) / lsb
+
+* Equivalent codes are interpolated between codes 0 and 1023, where the sense-node difference
+* is linear in the code.
 let vd_zero = sample(vd, time, 5.99u)
 let code_d0 = 1023 * vd_zero / (vd_zero - sample(vd, time, 5.49u))
+
+* drift over 11.5 us at code 0, the full-scale difference between the sense nodes
 let leak_lsb = (sample(vd, time, 17.49u) - vd_zero) / lsb
+
+* sense-node levels
 let sense_level_v = (sample(v(sense_p), time, 2.49u) + sample(v(sense_n), time, 2.49u)) / 2
 let sense_excite_min_v = min(lowest(v(sense_p), time, 1.5u, 2u), lowest(v(sense_n), time, 1.5u, 2u))
+
+* trim steps at the sign carry and at the 32 carry, and the range from -60 to 60
 let trim_step_lsb = (sample(vd, time, 2.49u) - sample(vd, time, 19.99u)) / lsb
 let trim_carry_lsb = (sample(vd, time, 26.99u) - sample(vd, time, 23.49u)) / lsb
 let trim_range_lsb = (sample(vd, time, 33.99u) - sample(vd, time, 30.49u)) / lsb
+
+* LSB-node extremes at trims -60 and 60, codes 512, 0 and 1023
 let lsb_low_p = min(lowest(v(xdac.lsb_p), time, 29.01u, 31.5u), lowest(v(xdac.lsb_p), time, 32.51u, 35u))
 let lsb_low_n = min(lowest(v(xdac.lsb_n), time, 29.01u, 31.5u), lowest(v(xdac.lsb_n), time, 32.51u, 35u))
 let lsb_high_p = max(highest(v(xdac.lsb_p), time, 29.01u, 31.5u), highest(v(xdac.lsb_p), time, 32.51u, 35u))
 let lsb_high_n = max(highest(v(xdac.lsb_n), time, 29.01u, 31.5u), highest(v(xdac.lsb_n), time, 32.51u, 35u))
 let lsb_node_min_v = min(lsb_low_p, lsb_low_n)
 let lsb_node_max_v = max(lsb_high_p, lsb_high_n)
+let lsb_node_top_margin_v = sample(v(avdd), time, 33.99u) - lsb_node_max_v
+
 print lsb_mv step_511_512_lsb step_31_32_lsb trim_step_lsb trim_carry_lsb trim_range_lsb
-print lsb_node_min_v lsb_node_max_v sense_level_v sense_excite_min_v
+print lsb_node_min_v lsb_node_max_v lsb_node_top_margin_v sense_level_v sense_excite_min_v
 print code_d0 excite_settle_lsb dac_settle_lsb leak_lsb
 
 * d = +1 pF and -1 pF, first frame up to code 0
@@ -114,6 +129,8 @@ reset
 tran 2n 6.1u 0 50n
 let vd = v(sense_p) - v(sense_n)
 let code_plus_1pf = 1023 * sample(vd, time, 5.99u) / (sample(vd, time, 5.99u) - sample(vd, time, 5.49u))
+
+* sense nodes at the first trial, code 512
 let trial_low = min(sample(v(sense_p), time, 2.49u), sample(v(sense_n), time, 2.49u))
 let trial_high = max(sample(v(sense_p), time, 2.49u), sample(v(sense_n), time, 2.49u))
 set code_plus = "$&code_plus_1pf"

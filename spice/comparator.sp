@@ -19,17 +19,17 @@ XCw2 enable_b avss cparasitic c=2f
 
 * first stage
 * long narrow tail: sets about 2 uA a side, which keeps the input pair in weak inversion
-XMtail tail enable_b avdd avdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtail tail enable_b avdd avdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * input quad, 3.2 um2 a side for an offset sigma near 1.2 mV
-XM1a ramp_p sense_p tail tail sg13_lv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM1b ramp_p sense_p tail tail sg13_lv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM2a ramp_n sense_n tail tail sg13_lv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM2b ramp_n sense_n tail tail sg13_lv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM1a ramp_p sense_p tail tail sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM1b ramp_p sense_p tail tail sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM2a ramp_n sense_n tail tail sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM2b ramp_n sense_n tail tail sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMr1 ramp_p enable_b avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMr2 ramp_n enable_b avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * integration capacitors, about 45 fF a node with the device loads
-XC1 ramp_p avss cap_cmim w=5u l=5u
-XC2 ramp_n avss cap_cmim w=5u l=5u
+XC1 ramp_p avss cap_cmim w=7u l=7u
+XC2 ramp_n avss cap_cmim w=7u l=7u
 XCw3 tail avss cparasitic c=2f
 XCw4 ramp_p avss cparasitic c=2f
 XCw5 ramp_n avss cparasitic c=2f

@@ -1,4 +1,5 @@
 * Differential 5+5 bridge-capacitor DAC with offset trim array
+* Written by spice/generate_dac.py: edit the script and run it again, not this file.
 
 .subckt dac avdd avss reset excite dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 sense_p sense_n

@@ -1,0 +1,167 @@
+comparator input-referred noise on the sense-node network
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is
+* an estimate from .noise. A transient on the sense-node network gives the LSB, the sense level,
+* the integration time T and the gains to the ramp and latch nodes at hand-off (two latch pulses
+* one LSB apart). For .noise the core is then cut from the network and driven from a noiseless
+* source at the sense level, because the network floats in dc and the sense-node kT/C is sampled
+* at reset rather than added by the comparator. The first stage is taken at its integration
+* operating point (latch high, ramp nodes held at half the hand-off level by noiseless resistors)
+* and its input-referred density from 10 kHz up is weighted by sinc^2(pi f T). The latch noise at
+* hand-off is taken as the noise of its own nodes, and both reset kT/C terms come from .noise in
+* reset. Each is referred to the input through the gain to its nodes, and all add in quadrature.
+
+.include ../spice/excitation.sp
+.include ../spice/dac.sp
+.include ../spice/cdc_core.sp
+
+.param dsens=0
+.csparam half_supply={vdd/2}
+
+Vavdd avdd 0 {vdd}
+
+* sensor model
+Cpad_drive_p drive_p 0 0.2p
+Rsens_p drive_p sensor_p 2k
+Csens_p sensor_p sense_p {2p + dsens/2}
+Cpad_sense_p sense_p 0 0.2p
+Cpad_drive_n drive_n 0 0.2p
+Rsens_n drive_n sensor_n 2k
+Csens_n sensor_n sense_n {2p - dsens/2}
+Cpad_sense_n sense_n 0 0.2p
+
+* controller outputs through 1 kOhm
+* The dc values hold the network in reset with the latch high for the noise operating point. The
+* transient opens reset at 1 us, excites at 1.5 us and pulses latch at 2 us (code 512) and 3 us (code 513).
+Vreset reset_src 0 dc {dvdd} pwl(0 {dvdd} 1u {dvdd} 1.0002u 0)
+Rreset reset_src reset 1k
+Vexcite excite_src 0 dc 0 pwl(0 0 1.5u 0 1.5002u {dvdd})
+Rexcite excite_src excite 1k
+Vlatch latch_src 0 dc {dvdd} pwl(0 0 2u 0 2.0002u {dvdd} 2.5u {dvdd} 2.5002u 0 3u 0 3.0002u {dvdd} 3.5u {dvdd} 3.5002u 0)
+Rlatch latch_src latch 1k
+Vdac9 dac9_src 0 {dvdd}
+Rdac9 dac9_src dac9 1k
+Vdac0 dac0_src 0 dc 0 pwl(0 0 2.5u 0 2.5002u {dvdd})
+Rdac0 dac0_src dac0 1k
+Vdac8 dac8 0 0
+Vdac7 dac7 0 0
+Vdac6 dac6 0 0
+Vdac5 dac5 0 0
+Vdac4 dac4 0 0
+Vdac3 dac3 0 0
+Vdac2 dac2 0 0
+Vdac1 dac1 0 0
+Vtrim6 trim6 0 0
+Vtrim5 trim5 0 0
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vdrop drop_src 0 0
+Rdrop drop_src drop 1k
+
+Xexcitation avdd 0 reset excite drive_p drive_n sense_p sense_n excitation
+Xdac avdd 0 reset excite dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sense_p sense_n dac
+Xcore avdd 0 latch drop core_p core_n decision meta cdc_core
+Cdecision decision 0 5f
+Cmeta meta 0 5f
+
+* core input links, closed to the network in the transient and to the bias source for .noise
+Vnoise_input link_p core_p dc 0 ac 1
+Rlink_p sense_p link_p 1m noisy=0
+Rlink_n sense_n core_n 1m noisy=0
+Vinput_bias input_bias 0 0.2
+Rinput_bias_p link_p input_bias 1e15 noisy=0
+Rinput_bias_n core_n input_bias 1e15 noisy=0
+Vramp_bias ramp_bias 0 0.2
+Rramp_bias_p xcore.xcomparator.ramp_p ramp_bias 1e15 noisy=0
+Rramp_bias_n xcore.xcomparator.ramp_n ramp_bias 1e15 noisy=0
+
+.options sparse
+.save v(sense_p) v(sense_n) v(latch) v(xcore.regen)
++ v(xcore.xcomparator.ramp_p) v(xcore.xcomparator.ramp_n)
++ v(xcore.xcomparator.out_p) v(xcore.xcomparator.out_n)
+
+.control
+set num_threads=1
+tran 20n 3.6u
+
+* LSB and sense level
+meas tran sense_p_code512 find v(sense_p) at=1.99u
+meas tran sense_n_code512 find v(sense_n) at=1.99u
+meas tran sense_p_code513 find v(sense_p) at=2.99u
+meas tran sense_n_code513 find v(sense_n) at=2.99u
+let input_code512 = sense_p_code512 - sense_n_code512
+let input_code513 = sense_p_code513 - sense_n_code513
+let lsb = input_code512 - input_code513
+let sense_level = (sense_p_code512 + sense_n_code512) / 2
+
+* hand-off at each pulse
+meas tran regen_first when v(xcore.regen)=$&half_supply rise=1
+meas tran regen_second when v(xcore.regen)=$&half_supply rise=2
+meas tran ramp_p_first find v(xcore.xcomparator.ramp_p) at=$&regen_first
+meas tran ramp_n_first find v(xcore.xcomparator.ramp_n) at=$&regen_first
+meas tran ramp_p_second find v(xcore.xcomparator.ramp_p) at=$&regen_second
+meas tran ramp_n_second find v(xcore.xcomparator.ramp_n) at=$&regen_second
+meas tran out_p_first find v(xcore.xcomparator.out_p) at=$&regen_first
+meas tran out_n_first find v(xcore.xcomparator.out_n) at=$&regen_first
+meas tran out_p_second find v(xcore.xcomparator.out_p) at=$&regen_second
+meas tran out_n_second find v(xcore.xcomparator.out_n) at=$&regen_second
+let handoff = (ramp_p_first + ramp_n_first) / 2
+let gain_stage1 = abs((ramp_p_first - ramp_n_first - ramp_p_second + ramp_n_second) / lsb)
+let gain_latch = abs((out_p_first - out_n_first - out_p_second + out_n_second) / lsb)
+
+* integration time from the ramp slope between 20 and 80 % of the hand-off level
+let ramp_low = 0.2 * handoff
+let ramp_high = 0.8 * handoff
+meas tran ramp_low_time when v(xcore.xcomparator.ramp_p)=$&ramp_low rise=1
+meas tran ramp_high_time when v(xcore.xcomparator.ramp_p)=$&ramp_high rise=1
+let integration = (ramp_high_time - ramp_low_time) / 0.6
+let ramp_hold = handoff / 2
+
+* first stage while integrating
+save all
+alter rlink_p = 1e15
+alter rlink_n = 1e15
+alter vinput_bias dc = $&sense_level
+alter rinput_bias_p = 1m
+alter rinput_bias_n = 1m
+alter vramp_bias dc = $&ramp_hold
+alter rramp_bias_p = 1e3
+alter rramp_bias_n = 1e3
+noise v(xcore.xcomparator.ramp_p, xcore.xcomparator.ramp_n) vnoise_input dec 40 1e4 1e11
+setplot noise1
+let x = pi * frequency * tran1.integration
+let weighted = inoise_spectrum^2 * (sin(x) / x)^2
+let stage1_power = integ(weighted)
+let stage1_total = sqrt(stage1_power[length(stage1_power) - 1])
+setplot tran1
+let stage1 = noise1.stage1_total
+
+* reset kT/C of the ramp nodes and the latch nodes
+alter rramp_bias_p = 1e15
+alter rramp_bias_n = 1e15
+alter vlatch dc = 0
+noise v(xcore.xcomparator.ramp_p, xcore.xcomparator.ramp_n) vnoise_input dec 40 1e4 1e12
+setplot tran1
+let ramp_ktc = noise4.onoise_total
+noise v(xcore.xcomparator.out_p, xcore.xcomparator.out_n) vnoise_input dec 40 1e4 1e12
+setplot tran1
+let latch_ktc = noise6.onoise_total
+
+let latch = latch_ktc / gain_latch
+let ktc = sqrt((ramp_ktc / gain_stage1)^2 + latch^2)
+let total = sqrt(stage1^2 + latch^2 + ktc^2)
+
+echo comparator noise is an estimate from .noise, not a transient noise run
+let lsb_uv = lsb * 1e6
+let noise_stage1_uv = stage1 * 1e6
+let noise_latch_uv = latch * 1e6
+let noise_ktc_uv = ktc * 1e6
+let noise_lsb_rms = total / lsb
+let integration_ns = integration * 1e9
+print noise_lsb_rms noise_stage1_uv noise_latch_uv noise_ktc_uv lsb_uv
+print gain_stage1 gain_latch integration_ns
+.endc
+.end
