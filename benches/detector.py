@@ -27,7 +27,8 @@ detector window, one latch pulse at code 512
 {core}
 .param dsens={dsens}
 
-Vavdd avdd 0 {{vdd}}
+* supply and controls rise together from zero, so that uic starts from a consistent state
+Vavdd avdd 0 pwl(0 0 20n {{vdd}})
 
 * sensor model
 Cpad_drive_p drive_p 0 0.2p
@@ -40,13 +41,13 @@ Csens_n sensor_n sense_n {{2p - dsens/2}}
 Cpad_sense_n sense_n 0 0.2p
 
 * controller outputs, dvdd logic through 1 kOhm
-Vreset reset_src 0 pwl(0 {{dvdd}} 1u {{dvdd}} 1.0002u 0)
+Vreset reset_src 0 pwl(0 0 20n {{dvdd}} 1u {{dvdd}} 1.0002u 0)
 Rreset reset_src reset 1k
 Vexcite excite_src 0 pwl(0 0 1.5u 0 1.5002u {{dvdd}})
 Rexcite excite_src excite 1k
 Vlatch latch_src 0 pwl(0 0 2u 0 2.0002u {{dvdd}} 2.5u {{dvdd}} 2.5002u 0)
 Rlatch latch_src latch 1k
-Vdac9 dac9_src 0 {{dvdd}}
+Vdac9 dac9_src 0 pwl(0 0 20n {{dvdd}})
 Rdac9 dac9_src dac9 1k
 Vdac0 dac0_src 0 pwl(0 0 2.5u 0 2.5002u {{dvdd}})
 Rdac0 dac0_src dac0 1k
@@ -64,7 +65,9 @@ Cmeta meta 0 5f
 
 .save v(sense_p) v(sense_n) v(decision) v(meta)
 .control
-tran 20n 3u
+* uic with a power-up ramp, because the operating point of the whole network does not always
+* converge. The 1 us of reset settles every node before the frame starts.
+tran 20n 3u 0 {max_step} uic
 meas tran sense_p_code512 find v(sense_p) at=1.99u
 meas tran sense_n_code512 find v(sense_n) at=1.99u
 meas tran sense_p_code513 find v(sense_p) at=2.99u
@@ -77,6 +80,10 @@ meas tran meta_level find v(meta) at=2.45u
 
 LOW_INPUTS = ["dac8", "dac7", "dac6", "dac5", "dac4", "dac3", "dac2", "dac1",
               "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+# A few inputs stop with 'timestep too small' as the latch resolves. Such a run is repeated once
+# with a shorter maximum step, which has always been enough.
+MAX_STEPS = ["5n", "1n"]
+
 NAMES = ["sense_p_code512", "sense_n_code512", "sense_p_code513", "sense_n_code513",
          "decision_level", "meta_level"]
 
@@ -103,24 +110,31 @@ class Bench:
         return self.results[key]
 
     def simulate(self, dsens, drop_joined):
-        low = "\n".join(f"V{name} {name} 0 0" for name in LOW_INPUTS)
+        low = "\n".join(f"V{name} {name}_src 0 0\nR{name} {name}_src {name} 1k" for name in LOW_INPUTS)
         if drop_joined:
             drop, drop_net = "* drop joined to meta", "meta"
         else:
             drop, drop_net = "Vdrop drop_src 0 0\nRdrop drop_src drop 1k", "drop"
-        deck = DECK.format(header=self.header, netlist=self.netlist, core=self.core,
-                           dsens=f"{dsens:.6e}", low_inputs=low, drop=drop, drop_net=drop_net)
-
         name = f"run{len(self.results) + 1:03d}"
-        (self.folder / f"{name}.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
-                                capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+
+        for attempt, max_step in enumerate(MAX_STEPS):
+            deck = DECK.format(header=self.header, netlist=self.netlist, core=self.core,
+                               dsens=f"{dsens:.6e}", low_inputs=low, drop=drop, drop_net=drop_net,
+                               max_step=max_step)
+            run = name if attempt == 0 else f"{name}_step{max_step}"
+            (self.folder / f"{run}.sp").write_text(deck)
+            result = subprocess.run(["ngspice", "-b", f"{run}.sp"], cwd=self.folder,
+                                    capture_output=True, text=True)
+            output = result.stdout + result.stderr
+            (self.folder / f"{run}.log").write_text(output)
+            if "timestep too small" not in output.lower():
+                break
+
         if result.returncode != 0:
-            raise search.SearchError(f"ngspice failed in {name} (exit {result.returncode})")
+            raise search.SearchError(f"ngspice failed in {run} (exit {result.returncode})")
         for marker in ("Error", "timestep too small", "simulation(s) aborted"):
-            if marker in result.stdout or marker in result.stderr:
-                raise search.SearchError(f"ngspice reports '{marker}' in {name}")
+            if marker in output:
+                raise search.SearchError(f"ngspice reports '{marker}' in {run}")
         found = search.figures(result.stdout, NAMES)
         found["vdiff_code512"] = found["sense_p_code512"] - found["sense_n_code512"]
         found["vdiff_code513"] = found["sense_p_code513"] - found["sense_n_code513"]

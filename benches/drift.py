@@ -73,10 +73,8 @@ def codes(rows):
 
 
 def main():
-    # one-point trim at 0 pF
+    # one-point trim at 0 pF, starting from trim 0
     trim = 0
-    first = convert_at(REFERENCE_C, [(0, 0)], "trim0")
-    trim = drift.trim_step(first[0]["code"], MID_CODE, trim)
     for attempt in range(TRIM_PASSES):
         reference = convert_at(REFERENCE_C, [(value, trim) for value in CAPACITANCES_PF], f"reference{attempt}")
         code = codes(reference)[0]
