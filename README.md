@@ -47,7 +47,79 @@ fixed-seed mismatch run of its row. `.ci/run` installs the packages and calls `m
 
 ## Design
 
-DESIGN_SECTION
+### Conversion
+
+A conversion takes 13 cycles of the 1 MHz bit clock and starts at the rising edge that takes `start`. In
+cycle 0 the sense nodes and the bridge's LSB nodes are held at avss, the sensor drives sit at avss, the
+baseline drives at avdd and the DAC at mid code. Reset opens at the start of cycle 1 and, half a cycle later,
+`excite` moves the sensor drives to avdd and the baseline drives to avss (bottom-plate sampling, so the reset
+switches' charge does not depend on the sensor). The 1.15 pF baseline capacitors cancel most of the sensors'
+common 2 pF, so both sense nodes settle near 0.19 avdd (0.23 V at tt) and mainly the difference remains. In
+cycles 2 to 11 the controller sets a trial bit at each rising edge, and `latch` rises at the falling edge for
+the comparator to decide. At cycle 12 `code` and `done` are valid and everything returns to reset. The code is
+ratiometric to avdd, and code 1023 means the sense_p sensor is the larger.
+
+When the detector flags a decision (`meta`), the trial code stands as the result, the controller gives no
+further latch pulse or DAC move, and `done` still comes at cycle 12. The core drops its own latch at once on
+`meta`, so a metastable comparator draws no crowbar current for the rest of the half cycle.
+
+### Blocks
+
+| block | contents |
+|---|---|
+| `excitation` | transmission gates for the two sensor drives and the two baseline drives, 1.15 pF baseline capacitors, sense-node reset switches |
+| `dac` | two 5+5 bridge arrays of 30 fF units in antiphase, a 127-unit trim array on each LSB node, LSB-node reset, plate drivers gated by `excite` |
+| `comparator` | double-tail comparator with a PMOS input pair, integrating first stage, cross-coupled latch, `decision`, `ready` and `regen` |
+| `detector` | three regenerating stages started from `regen`, an arbiter that races them against `ready`, and the flag latch for `meta` |
+| `cdc_core` | comparator and detector, the part that will be drawn |
+| `cdc_analog` | the analog top: excitation, DAC and core, with the comparator's `drop` joined to `meta` |
+| `sar_controller` | SAR register with metastable-then-set, cycle counter and two latch-based clock gates |
+
+The trim is a static two's complement word from -60 to +60 (`trim[6:0]`), and the code rises 1 LSB for each
+trim step. A chip that reads 30 LSB high therefore needs trim -30. The sign bit drives its 64 units inverted, so
+the p-side LSB node carries 64 + trim units and the n side 63 - trim. Every LSB-side and trim plate rests at
+avss until `excite` and only then takes its state, which keeps both LSB nodes between avss and avdd for every
+code and trim. A few MSB plates rest high to cancel the offset that this would otherwise add, so the balance
+at 0 pF is exactly mid code on the mismatch-free schematic.
+
+### Departures from the architecture
+
+- The comparator has a `drop` input of its own instead of dropping its latch on `meta` inside the core. The
+  analog top joins the two, and the detector bench can hold `drop` low to find the true trip point.
+- Each sense-node and LSB-node reset switch is two minimum NMOS devices in series, whose middle node is pulled to
+  avdd once reset is low. A longer channel leaks more in this PDK, so a single long switch was worse.
+- The first stage integrates on about 95 fF a node instead of 45 fF, because its input pair sits in moderate
+  inversion and 45 fF left the noise over 0.5 LSB at ff_hot.
+- The controller has 39 flops and 2 clock-gate latches against the 34 flops that its energy budget assumed.
+- `done` rises at cycle 12 and stays high until the next start is taken. `code`, `decisions` and `mts` hold
+  until the next conversion ends. `rst_n` is asynchronous and must be released while `start` is low.
+- The gain depends on the sensors' common mode, by about 2.2% per 0.1 pF by hand calculation. No bench measures
+  this yet.
+
+### Ports of the analog top
+
+| pin | direction | meaning |
+|---|---|---|
+| avdd, avss | supply | analog supply, 1.08 to 1.32 V |
+| reset, excite, latch | in | sequence from the controller |
+| dac9 to dac0 | in | trial code, MSB first |
+| trim6 to trim0 | in | static offset trim, two's complement |
+| drive_p, drive_n | out | sensor drives |
+| sense_p, sense_n | in | sense nodes, one plate of each sensor |
+| decision | out | 1 when sense_p is above sense_n, so the trial bit is kept |
+| meta | out | the decision did not regenerate within the detector window |
+
+### Controller ports
+
+| pin | direction | meaning |
+|---|---|---|
+| clk | in | 1 MHz bit clock, gated off inside while idle |
+| rst_n | in | asynchronous reset, active low |
+| start | in | starts a conversion when sampled high while idle; ignored during one |
+| decision, meta | in | from the core, sampled at the rising edge that ends `latch` |
+| reset, excite, latch, dac[9:0] | out | to the analog top |
+| code[9:0], done | out | result and its valid flag |
+| decisions[3:0], mts | out | comparator decisions of the last conversion, and whether the detector ended it |
 
 ## Files
 
