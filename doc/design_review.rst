@@ -79,8 +79,11 @@ specification was eased. The last column names the bench or run that now covers 
      - serious
      - The first noise estimate covered only the first stage. Latch nodes of 5 fF and both stages' reset kT/C add
        about 0.18 and 0.06 mV at the input, which turns 0.38 LSB into 0.53 LSB at ff_hot.
-     - The noise bench adds the latch's noise at hand-off and both stages' reset kT/C, referred to the input
-       through the first-stage gain, in quadrature. The comparator is budgeted against 0.22 mV.
+     - The noise bench adds the latch's noise at hand-off and both stages' reset kT/C in quadrature. The latch
+       term is taken at the latch nodes and referred to the input through the gain from the input to those
+       nodes, measured in the same run (44 to 97). Referred through the first-stage gain alone (6.6 at ff_hot)
+       it would be about 220 uV and the row would fail, so this choice of gain carries the row and is stated
+       with the figures.
      - noise bench
    * - S2
      - serious

@@ -63,3 +63,32 @@ Sense-node level at ff_hot
    The reset states of the LSB and trim plates first added 63 units of common-mode charge, which put the sense
    nodes at 0.316 V at ff_hot, above the 0.3 V budget. The MSB reset states were chosen again to null that
    charge, which gives 0.298 V.
+
+Comparator and detector
+-----------------------
+
+Regeneration start depending on the input
+   ``regen`` was first taken from the latch outputs. At ss_cold a hanging latch's outputs sit near any output
+   gate's trip point at 1.08 V, so the race started late and by an amount that depended on the input. ``regen``
+   now comes from a NAND on the latch's stack nodes, which are precharged high.
+
+Delay line too fast at ff_hot
+   Replica stages with short channels ran at 0.75 of their tt delay at ff_hot, while the comparator's window
+   moved only to 0.84 (an inverter chain gave 0.66). The flag boundary would have landed near 1 LSB at ff_hot.
+   The first two stages now have long input channels (L = 1 um), which slow them at ff_hot as the comparator's
+   hand-off slows.
+
+Noise over the limit at ff_hot
+   With about 45 fF on each first-stage output the noise estimate was 0.55 LSB at ff_hot, because the input pair
+   sits in moderate inversion (gm/I of 8 to 15), not weak inversion. The tail current was halved, the input
+   length shortened and the integration capacitance doubled to about 95 fF a node.
+
+Operating point of the core benches
+   The operating point of the whole front end stopped with "trouble with node drive_p" at some inputs and
+   corners. The detector bench starts from power-up (``uic``) with a 20 ns supply ramp, and the noise deck's
+   operating points converge with ``rshunt=1e12``. The noise deck prints no figure when its operating point
+   falls back to a transient one.
+
+Timestep too small during a decision
+   At ss_cold a few detector runs stopped with "timestep too small" while the latch resolved. The bench runs at
+   a 5 ns maximum step and repeats a failed run once at 1 ns (3 of 37 runs at ss_cold needed it).

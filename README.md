@@ -25,7 +25,39 @@ Every figure below is from the schematic (transistors with estimated wire loads;
 from the run named beside it. Nothing here comes from an extracted layout or from the model, which are not
 built yet.
 
-RESULTS_TABLE
+The figures were made by one `signoff run signoff/noowattcapsar.toml` of commit 5728d27 on this machine (its
+table is `build/signoff/noowattcapsar/spec/table.md`), all from the schematic.
+
+| figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| conversions not finished or out of order (nine values, trim -60 and +60) | 0 | 0 | 0 | 0 | convert |
+| code error after the endpoint fit | 1.5 LSB | 0.75 | 0.75 | 0.625 | convert |
+| analog power at 10 kS/s | 0.6 uW at tt | 0.291 | 0.244 | 0.814 | convert |
+| largest energy of a conversion | | 28.5 pJ | 24.3 pJ | 40.4 pJ | convert |
+| idle power (leakage) | | 6.9 nW | 0.5 nW | 485 nW | convert |
+| comparator noise, an estimate from .noise | 0.5 LSB rms | 0.313 | 0.247 | 0.413 | noise |
+| detector flag boundary, nearer side | at least 0.1 LSB | 0.151 | 0.166 | 0.251 | detector |
+| detector flag boundary, farther side | at most 1 LSB | 0.201 | 0.174 | 0.262 | detector |
+| offset before trim, 3 sigma of 30 mismatch samples | 40 LSB | -18.5 to +15.5 | | | offset |
+| drift from -20 to 85 C after a trim at 27 C, nominal supply | 3 LSB | 1 | 0 | 0 | drift |
+| lowest bridge LSB node over trim -60 and +60 | at least -0.05 V | -0.0016 | -0.0015 | -0.0017 | dac |
+| avdd less the highest bridge LSB node | at least 0 V | 0.049 | 0.045 | 0.055 | dac |
+| trim step at the sign carry | 0.75 to 1.25 LSB | 1.000 | 1.000 | 1.000 | dac |
+| code shift from trim -60 to +60 | 118 to 122 LSB | 120 | 120 | 120 | dac |
+| controller mismatches in cosimulation | 0 | 0 | | | controller |
+
+At tt the nine values give codes from 89 (-1 pF) to 934 (+1 pF), about 106 codes for each 0.25 pF, and 0 pF
+gives 512 after one flagged decision. The convert bench prints each value's code, error, decisions and flag.
+The last three rows of the upper part and the DAC rows are the project's own. Power is a row at tt only; the
+ff_hot figure is given because leakage at 85 C dominates it.
+
+The noise estimate is the first stage's .noise integrated over its integration window, with the latch's noise
+at hand-off and both stages' reset kT/C added in quadrature. The latch term is referred to the input through the
+gain from the input to the latch nodes (44 to 97, measured in the same run). Referred through the first-stage
+gain alone it would be about 220 uV at ff_hot and the row would miss, so that choice is listed as open.
+
+Not run yet: the drawn core and its extraction, the model and its agreement, the logic bench, the Icarus reset
+test, the OpenROAD flow, the crossings of the specification's ranges, and a mismatch run of the core.
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -90,6 +122,9 @@ at 0 pF is exactly mid code on the mismatch-free schematic.
   avdd once reset is low. A longer channel leaks more in this PDK, so a single long switch was worse.
 - The first stage integrates on about 95 fF a node instead of 45 fF, because its input pair sits in moderate
   inversion and 45 fF left the noise over 0.5 LSB at ff_hot.
+- The comparator and detector take about 0.9 pJ a decision, about 9 pJ a conversion against the 2.5 pJ
+  budgeted, because of the larger integration capacitors and first-stage outputs that charge all the way to
+  avdd. Analog power is still within its row at tt (0.29 uW).
 - The controller has 39 flops and 2 clock-gate latches against the 34 flops that its energy budget assumed.
 - `done` rises at cycle 12 and stays high until the next start is taken. `code`, `decisions` and `mts` hold
   until the next conversion ends. `rst_n` is asynchronous and must be released while `start` is low.
