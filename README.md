@@ -74,6 +74,9 @@ make typ      # whole converter at the typical corner: codes, error in LSB and a
 make test     # the project's tests, then signoff run on signoff/noowattcapsar.toml (what CI calls)
 ```
 
+One whole-converter conversion takes about 48 s of CPU at tt, so the eleven conversions of the convert bench take
+about 9 minutes a corner. The whole `signoff run` took 12 min 46 s on 8 cores (84 minutes of CPU).
+
 `make corners` repeats the converter run at ss_cold and ff_hot, and `make mc` runs the offset bench over the
 fixed-seed mismatch run of its row. `.ci/run` installs the packages and calls `make test`.
 
