@@ -88,7 +88,6 @@ out("")
 
 weights = {9: 16, 8: 8, 7: 4, 6: 2, 5: 1, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
 trim_weights = {6: 64, 5: 32, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
-first = [True]
 
 
 def gated(node, source, wp=1.2, wn=0.3, note_p="", note_n=""):
