@@ -57,7 +57,9 @@ gain from the input to the latch nodes (44 to 97, measured in the same run). Ref
 gain alone it would be about 220 uV at ff_hot and the row would miss, so that choice is listed as open.
 
 Not run yet: the drawn core and its extraction, the model and its agreement, the logic bench, the Icarus reset
-test, the OpenROAD flow, the crossings of the specification's ranges, and a mismatch run of the core.
+test, the OpenROAD flow, the crossings of the specification's ranges, a mismatch run of the core, and the
+three stretch rows (the model's INL, the measured metastable-then-set saving and the controller's power), which
+signoff prints as not measured.
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
