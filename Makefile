@@ -19,9 +19,11 @@ corners: cosim
 mc: cosim
 	signoff sim $(CONFIG) offset --corner tt
 
-# the project's own tests, then every sign-off check
+# the project's own tests, the list of what is not met or not built yet, then every sign-off check
 test: cosim
 	python3 -m pytest -q tests
+	@echo "signoff/pending: not met or not built yet"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 cosim: $(COSIM_DIR)/sar_cosim.so

@@ -73,7 +73,7 @@ pending list.
 
 ```
 make typ      # whole converter at the typical corner: codes, error in LSB and analog power
-make test     # the project's tests, then signoff run on signoff/noowattcapsar.toml (what CI calls)
+make test     # the project's tests, the pending list, then signoff run on signoff/noowattcapsar.toml (what CI calls)
 ```
 
 One whole-converter conversion takes about 48 s of CPU at tt, so the eleven conversions of the convert bench take
