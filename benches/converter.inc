@@ -3,7 +3,6 @@
 .include controller_cosim.inc
 
 .param dsens=0
-.param csens=2p
 .param trim_bit6=0 trim_bit5=0 trim_bit4=0 trim_bit3=0 trim_bit2=0 trim_bit1=0 trim_bit0=0
 
 * supplies
@@ -11,14 +10,7 @@ Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
 * sensor pair with pads and series resistance
-Cpad_dp drive_p 0 0.2p
-Rsens_p drive_p sensor_p 2k
-Csens_p sensor_p sense_p {csens + dsens/2}
-Cpad_sp sense_p 0 0.2p
-Cpad_dn drive_n 0 0.2p
-Rsens_n drive_n sensor_n 2k
-Csens_n sensor_n sense_n {csens - dsens/2}
-Cpad_sn sense_n 0 0.2p
+.include sensor.inc
 
 * chip-side bit clock, reset and start, each from a driver of about 1 kOhm into its wire
 Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 0.5n 0.5n 0.4995u 1u)

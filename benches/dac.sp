@@ -4,21 +4,13 @@ DAC and excitation bench, static codes and trims on the sensor model
 .include ../spice/dac.sp
 
 .param dsens=0
-.param cpad=0.2p
 
 * supplies
 Vavdd avdd 0 {vdd}
 Vavss avss 0 0
 
 * sensor model, 2 pF + d/2 on p and 2 pF - d/2 on n
-Cpad_drive_p drive_p avss {cpad}
-Rsens_p drive_p sensor_p 2k
-Csens_p sensor_p sense_p {2p + dsens/2}
-Cpad_sense_p sense_p avss {cpad}
-Cpad_drive_n drive_n avss {cpad}
-Rsens_n drive_n sensor_n 2k
-Csens_n sensor_n sense_n {2p - dsens/2}
-Cpad_sense_n sense_n avss {cpad}
+.include sensor.inc
 
 * comparator input load estimate
 Ccomp_p sense_p avss 20f

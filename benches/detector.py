@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+SENSOR = ROOT / "benches" / "sensor.inc"
 
 # sensor difference bracket for the trip point, and the flag search span beside it
 TRIP_SPAN = 25e-15
@@ -31,14 +32,7 @@ detector window, one latch pulse at code 512
 Vavdd avdd 0 pwl(0 0 20n {{vdd}})
 
 * sensor model
-Cpad_drive_p drive_p 0 0.2p
-Rsens_p drive_p sensor_p 2k
-Csens_p sensor_p sense_p {{2p + dsens/2}}
-Cpad_sense_p sense_p 0 0.2p
-Cpad_drive_n drive_n 0 0.2p
-Rsens_n drive_n sensor_n 2k
-Csens_n sensor_n sense_n {{2p - dsens/2}}
-Cpad_sense_n sense_n 0 0.2p
+.include {sensor}
 
 * controller outputs, dvdd logic through 1 kOhm
 Vreset reset_src 0 pwl(0 0 20n {{dvdd}} 1u {{dvdd}} 1.0002u 0)
@@ -118,7 +112,7 @@ class Bench:
         name = f"run{len(self.results) + 1:03d}"
 
         for attempt, max_step in enumerate(MAX_STEPS):
-            deck = DECK.format(header=self.header, netlist=self.netlist, core=self.core,
+            deck = DECK.format(header=self.header, netlist=self.netlist, core=self.core, sensor=SENSOR,
                                dsens=f"{dsens:.6e}", low_inputs=low, drop=drop, drop_net=drop_net,
                                max_step=max_step)
             run = name if attempt == 0 else f"{name}_step{max_step}"

@@ -20,14 +20,7 @@ comparator input-referred noise on the sense-node network
 Vavdd avdd 0 dc {vdd} pwl(0 0 20n {vdd})
 
 * sensor model
-Cpad_drive_p drive_p 0 0.2p
-Rsens_p drive_p sensor_p 2k
-Csens_p sensor_p sense_p {2p + dsens/2}
-Cpad_sense_p sense_p 0 0.2p
-Cpad_drive_n drive_n 0 0.2p
-Rsens_n drive_n sensor_n 2k
-Csens_n sensor_n sense_n {2p - dsens/2}
-Cpad_sense_n sense_n 0 0.2p
+.include sensor.inc
 
 * controller outputs through 1 kOhm
 * The dc values hold the network in reset with the latch high for the noise operating point. The
