@@ -8,19 +8,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas import search  # noqa: E402
+from meas import netlist, search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SENSOR = ROOT / "benches" / "sensor.inc"
 
 # sensor difference bracket for the trip point, and the flag search span beside it
-TRIP_SPAN = 25e-15
-TRIP_ITERATIONS = 12
+TRIP_SPAN = 40e-15
+TRIP_ITERATIONS = 13
 FLAG_SPAN_LSB = 1.5
-FLAG_ITERATIONS = 9
+FLAG_ITERATIONS = 7
 
-# One frame: reset opens at 1 us, excite at 1.5 us, one latch pulse from 2 us to 2.5 us at code
-# 512, then code 513 from 2.5 us so that the same run measures the LSB at the comparator.
+# One frame: reset opens at 300 ns, excite at 400 ns, one latch pulse from 500 to 560 ns at code
+# 512, then code 513 from 560 ns so that the same run measures the LSB at the comparator.
 DECK = """\
 detector window, one latch pulse at code 512
 .include {header}
@@ -35,15 +35,15 @@ Vavdd avdd 0 pwl(0 0 20n {{vdd}})
 .include {sensor}
 
 * controller outputs, dvdd logic through 1 kOhm
-Vreset reset_src 0 pwl(0 0 20n {{dvdd}} 1u {{dvdd}} 1.0002u 0)
+Vreset reset_src 0 pwl(0 0 20n {{dvdd}} 300n {{dvdd}} 300.2n 0)
 Rreset reset_src reset 1k
-Vexcite excite_src 0 pwl(0 0 1.5u 0 1.5002u {{dvdd}})
+Vexcite excite_src 0 pwl(0 0 400n 0 400.2n {{dvdd}})
 Rexcite excite_src excite 1k
-Vlatch latch_src 0 pwl(0 0 2u 0 2.0002u {{dvdd}} 2.5u {{dvdd}} 2.5002u 0)
+Vlatch latch_src 0 pwl(0 0 500n 0 500.2n {{dvdd}} 560n {{dvdd}} 560.2n 0)
 Rlatch latch_src latch 1k
 Vdac9 dac9_src 0 pwl(0 0 20n {{dvdd}})
 Rdac9 dac9_src dac9 1k
-Vdac0 dac0_src 0 pwl(0 0 2.5u 0 2.5002u {{dvdd}})
+Vdac0 dac0_src 0 pwl(0 0 560n 0 560.2n {{dvdd}})
 Rdac0 dac0_src dac0 1k
 {low_inputs}
 {drop}
@@ -57,20 +57,45 @@ Xcore avdd 0 latch {drop_net} sense_p sense_n decision meta cdc_core
 Cdecision decision 0 5f
 Cmeta meta 0 5f
 
-.save v(sense_p) v(sense_n) v(decision) v(meta)
+* A 5 ns maximum step lets the race between ready and the replica come out either way, so a
+* source that drives nothing puts a breakpoint every 0.2 ns while the latch decides, and every
+* 10 ps from just before regen until the race is over.
+Vstep step 0 pwl({steps})
+Rstep step 0 1k
+
+.save v(sense_p) v(sense_n) v(decision) v(meta) v(xcore.regen)
 .control
 * uic with a power-up ramp, because the operating point of the whole network does not always
-* converge. The 1 us of reset settles every node before the frame starts.
-tran 20n 3u 0 {max_step} uic
-meas tran sense_p_code512 find v(sense_p) at=1.99u
-meas tran sense_n_code512 find v(sense_n) at=1.99u
-meas tran sense_p_code513 find v(sense_p) at=2.99u
-meas tran sense_n_code513 find v(sense_n) at=2.99u
-meas tran decision_level find v(decision) at=2.45u
-meas tran meta_level find v(meta) at=2.45u
+* converge. The sense and LSB nodes start at avss, where reset holds them.
+tran 5n 720n 0 {max_step} uic
+meas tran sense_p_code512 find v(sense_p) at=495n
+meas tran sense_n_code512 find v(sense_n) at=495n
+meas tran sense_p_code513 find v(sense_p) at=710n
+meas tran sense_n_code513 find v(sense_n) at=710n
+meas tran decision_level find v(decision) at=555n
+meas tran meta_level find v(meta) at=555n
+meas tran regen_time when v(xcore.regen)={half_supply} rise=1 from=500n
 .endc
 .end
 """
+
+# breakpoints, in ns: coarse while the latch decides, fine around regen once the first run has found it
+DECISION = (500.0, 520.0)
+COARSE_STEP = 0.2
+FINE_STEP = 0.01
+FINE_WINDOW = (-0.5, 3.0)
+
+
+def breakpoints(regen_ns=None):
+    """Times for the breakpoint source, coarse while the latch decides and fine around regen_ns."""
+    count = round((DECISION[1] - DECISION[0]) / COARSE_STEP)
+    times = {round(DECISION[0] + COARSE_STEP * index, 3) for index in range(count + 1)}
+    if regen_ns is not None:
+        start = regen_ns + FINE_WINDOW[0]
+        count = round((FINE_WINDOW[1] - FINE_WINDOW[0]) / FINE_STEP)
+        times |= {round(start + FINE_STEP * index, 3) for index in range(count + 1)}
+    return " ".join(f"{time:.3f}n {index % 2}" for index, time in enumerate(sorted(times)))
+
 
 LOW_INPUTS = ["dac8", "dac7", "dac6", "dac5", "dac4", "dac3", "dac2", "dac1",
               "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
@@ -79,13 +104,7 @@ LOW_INPUTS = ["dac8", "dac7", "dac6", "dac5", "dac4", "dac3", "dac2", "dac1",
 MAX_STEPS = ["5n", "1n"]
 
 NAMES = ["sense_p_code512", "sense_n_code512", "sense_p_code513", "sense_n_code513",
-         "decision_level", "meta_level"]
-
-
-def core_subcircuit():
-    """cdc_core without its includes, because the leaf cells come from the signoff netlist."""
-    lines = (ROOT / "spice" / "cdc_core.sp").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+         "decision_level", "meta_level", "regen_time"]
 
 
 class Bench:
@@ -94,8 +113,10 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.core = core_subcircuit()
+        self.netlist_text = Path(self.netlist).read_text()
+        self.core = netlist.core_definition(self.netlist_text, (ROOT / "spice" / "cdc_core.sp").read_text())
         self.results = {}
+        self.regen_ns = None
 
     def run(self, dsens, drop_joined):
         key = (dsens, drop_joined)
@@ -114,7 +135,8 @@ class Bench:
         for attempt, max_step in enumerate(MAX_STEPS):
             deck = DECK.format(header=self.header, netlist=self.netlist, core=self.core, sensor=SENSOR,
                                dsens=f"{dsens:.6e}", low_inputs=low, drop=drop, drop_net=drop_net,
-                               max_step=max_step)
+                               max_step=max_step, steps=breakpoints(self.regen_ns),
+                               half_supply=f"{self.vdd / 2:.4f}")
             run = name if attempt == 0 else f"{name}_step{max_step}"
             (self.folder / f"{run}.sp").write_text(deck)
             result = subprocess.run(["ngspice", "-b", f"{run}.sp"], cwd=self.folder,
@@ -132,6 +154,10 @@ class Bench:
         found = search.figures(result.stdout, NAMES)
         found["vdiff_code512"] = found["sense_p_code512"] - found["sense_n_code512"]
         found["vdiff_code513"] = found["sense_p_code513"] - found["sense_n_code513"]
+        if self.regen_ns is None:
+            self.regen_ns = found["regen_time"] * 1e9
+            if not DECISION[0] < self.regen_ns < DECISION[1]:
+                raise search.SearchError(f"regen at {self.regen_ns:.2f} ns is outside {DECISION} ns")
         return found
 
     def decides_high(self, dsens):
@@ -175,6 +201,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (search.SearchError, KeyError, OSError) as error:
+    except (search.SearchError, ValueError, KeyError, OSError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         sys.exit(1)

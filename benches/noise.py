@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas import noise, power, search  # noqa: E402
+from meas import netlist, noise, power, search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SENSOR = ROOT / "benches" / "sensor.inc"
@@ -212,19 +212,14 @@ TRIP_NAMES = ["out_p_reset", "out_p_step", "out_n_step", "handoff", "out_p_hando
 TRIP_EDGE = 5e-9
 
 
-def core_subcircuit():
-    """cdc_core without its includes, because the leaf cells come from the signoff netlist."""
-    lines = (ROOT / "spice" / "cdc_core.sp").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
-
-
 class Bench:
     def __init__(self):
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.core = core_subcircuit()
+        self.netlist_text = Path(self.netlist).read_text()
+        self.core = netlist.core_definition(self.netlist_text, (ROOT / "spice" / "cdc_core.sp").read_text())
         self.count = 0
         self.trips = {}
 
@@ -234,7 +229,8 @@ class Bench:
         name = f"{self.count:03d}_{name}"
         for max_step in steps:
             run = name if max_step == steps[0] else f"{name}_step{max_step}"
-            (self.folder / f"{run}.sp").write_text(deck.replace("{max_step}", max_step))
+            text = netlist.probe(deck.replace("{max_step}", max_step), self.netlist_text)
+            (self.folder / f"{run}.sp").write_text(text)
             result = subprocess.run(["ngspice", "-b", f"{run}.sp"], cwd=self.folder, capture_output=True, text=True)
             output = result.stdout + result.stderr
             (self.folder / f"{run}.log").write_text(output)

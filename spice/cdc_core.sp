@@ -3,8 +3,6 @@
 .include detector.sp
 
 .subckt cdc_core avdd avss latch drop sense_p sense_n decision meta
-Xcomparator avdd avss latch drop sense_p sense_n decision ready regen comparator
+Xcomparator avdd avss latch drop sense_p sense_n decision ready regen ramp_p ramp_n comparator
 Xdetector avdd avss latch regen ready meta detector
-XCw1 ready avss cparasitic c=1f
-XCw2 regen avss cparasitic c=1f
 .ends cdc_core

@@ -1,8 +1,4 @@
 * detector: metastability detector for the comparator latch
-* The race starts when the comparator latch leaves reset (regen). Three latch-like stages, each a
-* copy of the comparator cross pair and load released with a fixed imbalance, form a delay that
-* follows the latch time constant over the corners. An arbiter decides whether ready or the delay
-* came first, and a delay win sets meta, which is held until latch falls.
 .subckt detector avdd avss latch regen ready meta
 
 * input buffers
@@ -11,101 +7,60 @@ XMlbp latch_b latch avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps
 XMltn latch_t latch_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMltp latch_t latch_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* stage 1
-* Long input devices give stages 1 and 2 the slowdown at ff_hot of the ramp-driven hand-off
-* in the comparator. Short-channel stages alone leave the flag boundary near 1 LSB there.
-XMi1a stage1_node_a regen avss avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; wins by 3.3 to 1 in current
-XMi1b stage1_node_b regen avss avss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMn1a stage1_a stage1_b stage1_node_a avss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; cross pair, precharge and loads as in the comparator latch
-XMn1b stage1_b stage1_a stage1_node_b avss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMp1a stage1_a stage1_b avdd avdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMp1b stage1_b stage1_a avdd avdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMpr1a stage1_a latch_t avdd avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpr1b stage1_b latch_t avdd avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpx1a stage1_node_a latch_t avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMpx1b stage1_node_b latch_t avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCw1a stage1_a avss cparasitic c=1f
-XCw1b stage1_b avss cparasitic c=1f
-* copies of the decision inverters, as load only
-XMd1an stage1_load_a stage1_a avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd1ap stage1_load_a stage1_a avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMd1bn stage1_load_b stage1_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd1bp stage1_load_b stage1_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* done, with the same gate and buffers as ready
-XMq1p1 stage1_raw stage1_a avdd avdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq1p2 stage1_raw stage1_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq1n1 stage1_raw stage1_a stage1_s1 avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq1n2 stage1_s1 stage1_b avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq1n3 stage1_raw stage1_b stage1_s2 avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq1n4 stage1_s2 stage1_a avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq1bn stage1_done_b stage1_raw avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq1bp stage1_done_b stage1_raw avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMq1tn trigger2 stage1_done_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq1tp trigger2 stage1_done_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCwt1 trigger2 avss cparasitic c=1f
+* replica latch
+* A copy of the comparator latch, released by the same regen edge, with its foot split 2 to 1 so
+* that it always resolves the same way. It races the comparator from the same start with the same
+* devices, so both count in the same tau at every corner. It has no input devices, because their
+* thresholds would move its start against the comparator's.
+XMfa replica_node_a regen replica_foot_a avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; comparator foot
+XMea replica_foot_a latch_t avss avss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfb replica_node_b regen replica_foot_b avss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the foot, the fixed imbalance
+XMeb replica_foot_b latch_t avss avss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMna replica_a replica_b replica_node_a avss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; cross pair and precharge as in the comparator
+XMnb replica_b replica_a replica_node_b avss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMpa replica_a replica_b avdd avdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMpb replica_b replica_a avdd avdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMra replica_a regen avdd avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; held until regen, so the race starts there
+XMrb replica_b regen avdd avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMxa replica_node_a latch_t avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMxb replica_node_b latch_t avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* stage 2
-XMi2a stage2_node_a trigger2 avss avss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMi2b stage2_node_b trigger2 avss avss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMn2a stage2_a stage2_b stage2_node_a avss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMn2b stage2_b stage2_a stage2_node_b avss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMp2a stage2_a stage2_b avdd avdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMp2b stage2_b stage2_a avdd avdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMpr2a stage2_a latch_t avdd avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpr2b stage2_b latch_t avdd avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpx2a stage2_node_a latch_t avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMpx2b stage2_node_b latch_t avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCw2a stage2_a avss cparasitic c=1f
-XCw2b stage2_b avss cparasitic c=1f
-* copies of the decision inverters, as load only
-XMd2an stage2_load_a stage2_a avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd2ap stage2_load_a stage2_a avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMd2bn stage2_load_b stage2_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd2bp stage2_load_b stage2_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* done, with the same gate and buffers as ready
-XMq2p1 stage2_raw stage2_a avdd avdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq2p2 stage2_raw stage2_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq2n1 stage2_raw stage2_a stage2_s1 avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq2n2 stage2_s1 stage2_b avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq2n3 stage2_raw stage2_b stage2_s2 avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq2n4 stage2_s2 stage2_a avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq2bn stage2_done_b stage2_raw avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq2bp stage2_done_b stage2_raw avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMq2tn trigger3 stage2_done_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq2tp trigger3 stage2_done_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCwt2 trigger3 avss cparasitic c=1f
+* comparator loads: decision inverters and regen gate
+XMdan replica_load_a replica_a avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdap replica_load_a replica_a avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdbn replica_load_b replica_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdbp replica_load_b replica_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMgp1 replica_regen replica_node_a avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMgp2 replica_regen replica_node_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMgn1 replica_regen replica_node_a replica_g1 avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMgn2 replica_g1 replica_node_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMgn3 replica_regen replica_node_b replica_g2 avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMgn4 replica_g2 replica_node_a avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* stage 3
-* shorter inputs and a larger imbalance trim the total delay
-XMi3a stage3_node_a trigger3 avss avss sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMi3b stage3_node_b trigger3 avss avss sg13_lv_nmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMn3a stage3_a stage3_b stage3_node_a avss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMn3b stage3_b stage3_a stage3_node_b avss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMp3a stage3_a stage3_b avdd avdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMp3b stage3_b stage3_a avdd avdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMpr3a stage3_a latch_t avdd avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpr3b stage3_b latch_t avdd avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpx3a stage3_node_a latch_t avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMpx3b stage3_node_b latch_t avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCw3a stage3_a avss cparasitic c=1f
-XCw3b stage3_b avss cparasitic c=1f
-* copies of the decision inverters, as load only
-XMd3an stage3_load_a stage3_a avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd3ap stage3_load_a stage3_a avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMd3bn stage3_load_b stage3_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd3bp stage3_load_b stage3_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* extra load
+* Two more inverter loads on each side, with their wiring, slow the replica enough to set the flag
+* boundary near 0.3 LSB. A smaller imbalance would do the same but would let the
+* latch's own offset move the boundary.
+XMla1n replica_extra_a1 replica_a avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMla1p replica_extra_a1 replica_a avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMlb1n replica_extra_b1 replica_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMlb1p replica_extra_b1 replica_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMla2n replica_extra_a2 replica_a avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMla2p replica_extra_a2 replica_a avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMlb2n replica_extra_b2 replica_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMlb2p replica_extra_b2 replica_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 * done, with the same gate and buffers as ready
-XMq3p1 stage3_raw stage3_a avdd avdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq3p2 stage3_raw stage3_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq3n1 stage3_raw stage3_a stage3_s1 avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq3n2 stage3_s1 stage3_b avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq3n3 stage3_raw stage3_b stage3_s2 avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq3n4 stage3_s2 stage3_a avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq3bn stage3_done_b stage3_raw avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq3bp stage3_done_b stage3_raw avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMq3tn delay stage3_done_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMq3tp delay stage3_done_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCwt3 delay avss cparasitic c=1f
+XMqp1 replica_raw replica_a avdd avdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMqp2 replica_raw replica_b avdd avdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMqn1 replica_raw replica_a replica_s1 avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMqn2 replica_s1 replica_b avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMqn3 replica_raw replica_b replica_s2 avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMqn4 replica_s2 replica_a avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMqbn replica_done_b replica_raw avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMqbp replica_done_b replica_raw avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMqtn delay replica_done_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMqtp delay replica_done_b avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * arbiter
 XMa1p grant_ready ready avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; cross-coupled NAND pair, the first request pulls its grant low
@@ -116,8 +71,6 @@ XMa3p grant_delay delay avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204
 XMa4p grant_delay grant_ready avdd avdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMa3n grant_delay delay arb_s2 avss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMa4n arb_s2 grant_ready avss avss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCwg1 grant_ready avss cparasitic c=0.5f
-XCwg2 grant_delay avss cparasitic c=0.5f
 
 * delay won
 XMsetn set grant_delay avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
