@@ -9,21 +9,24 @@ CORNERS := tt ss_cold ff_hot
 .PHONY: typ corners mc test cosim
 
 # whole converter at the typical corner
-typ: cosim
+typ: cosim core
 	signoff sim $(CONFIG) convert --corner tt
 
-corners: cosim
+corners: cosim core
 	for corner in $(CORNERS); do signoff sim $(CONFIG) convert --corner $$corner || exit 1; done
 
 # offset over the fixed-seed mismatch run of the offset row
-mc: cosim
+mc: cosim core
 	signoff sim $(CONFIG) offset --corner tt
 
 # the project's own tests, the list of what is not met or not built yet, then every sign-off check
-test: cosim
+# on each configuration in signoff/
+test: cosim core
 	python3 -m pytest -q tests
 	@echo "signoff/pending: not met or not built yet"
 	@cat signoff/pending
+	signoff run signoff/cdc_core.toml
+	signoff run signoff/noowattcapsar_crossings.toml
 	signoff run $(CONFIG)
 
 cosim: $(COSIM_DIR)/sar_cosim.so
@@ -42,3 +45,27 @@ $(COSIM_DIR)/sar_cosim.so: $(COSIM_RTL)
 	cd $(COSIM_DIR) && ngspice -- vlnggen -sv --x-initial-edge --top-module sar_cosim \
 		sar_cosim.v sar_controller.v < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -s $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+
+# latch-up and wide-metal spacing of the drawn core, by the project's own script
+.PHONY: rules
+rules:
+	python3 scripts/rules.py build/core/cdc_core.gds cdc_core
+
+# drawn core: layout, its picture, the two kit rules of the rules target, then the extracted
+# netlist; signoff run on signoff/cdc_core.toml judges DRC, LVS and extraction.
+# Magic exits 0 even when its script stops on an error, so the GDS is removed first and must
+# be there again afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+CORE_GDS := build/core/cdc_core.gds
+
+.PHONY: core
+core:
+	mkdir -p build/core
+	rm -f $(CORE_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdc_core.tcl < /dev/null > build/core/magic.log 2>&1
+	test -s $(CORE_GDS) || { cat build/core/magic.log; exit 1; }
+	grep "^cdc_core:" build/core/magic.log
+	$(PYTHON_EXE) layout/cdc_core_png.py $(CORE_GDS) doc/cdc_core.png 600
+	$(MAKE) --no-print-directory rules
+	signoff extract signoff/cdc_core.toml cdc_core
