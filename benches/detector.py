@@ -15,9 +15,9 @@ SENSOR = ROOT / "benches" / "sensor.inc"
 
 # sensor difference bracket for the trip point, and the flag search span beside it
 TRIP_SPAN = 40e-15
-TRIP_ITERATIONS = 13
+TRIP_ITERATIONS = 12
 FLAG_SPAN_LSB = 1.5
-FLAG_ITERATIONS = 7
+FLAG_ITERATIONS = 6
 
 # One frame: reset opens at 300 ns, excite at 400 ns, one latch pulse from 500 to 560 ns at code
 # 512, then code 513 from 560 ns so that the same run measures the LSB at the comparator.
@@ -58,7 +58,7 @@ Cdecision decision 0 5f
 Cmeta meta 0 5f
 
 * A 5 ns maximum step lets the race between ready and the replica come out either way, so a
-* source that drives nothing puts a breakpoint every 0.2 ns while the latch decides, and every
+* source that drives nothing puts a breakpoint every 0.5 ns while the latch decides, and every
 * 10 ps from just before regen until the race is over.
 Vstep step 0 pwl({steps})
 Rstep step 0 1k
@@ -80,10 +80,10 @@ meas tran regen_time when v(xcore.regen)={half_supply} rise=1 from=500n
 """
 
 # breakpoints, in ns: coarse while the latch decides, fine around regen once the first run has found it
-DECISION = (500.0, 520.0)
-COARSE_STEP = 0.2
+DECISION = (500.0, 540.0)
+COARSE_STEP = 0.5
 FINE_STEP = 0.01
-FINE_WINDOW = (-0.5, 3.0)
+FINE_WINDOW = (-0.3, 2.0)
 
 
 def breakpoints(regen_ns=None):

@@ -100,3 +100,153 @@ specification was eased. The last column names the bench or run that now covers 
      - The code rises 1 LSB for each trim step. The convert bench also converts at trim -60 and +60 and counts a
        wrong shift as a function fault.
      - convert bench; the model side is not built yet
+
+Review of the first cut
+-----------------------
+
+The first cut met every built row at the three locked corners. Its short benches were then run at the crossings
+of the specification's ranges and over a short mismatch run of the core, and the findings below came out of
+those runs. The crossings are kept as corners of a configuration of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 14 58
+
+   * - Crossing
+     - Process
+     - Supply and temperature
+     - Resistors and capacitors
+   * - a
+     - ff
+     - 1.08 V, 85 C
+     - bcs
+   * - b
+     - ss
+     - 1.32 V, -20 C
+     - wcs
+   * - c
+     - ss
+     - 1.08 V, -20 C
+     - bcs
+   * - d
+     - ff
+     - 1.32 V, 85 C
+     - wcs
+   * - e
+     - ff
+     - 1.32 V, -20 C
+     - bcs
+   * - f
+     - ss
+     - 1.08 V, 85 C
+     - wcs
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - The flag boundary moved from 0.037 LSB at b to 1.23 LSB at d. The comparator still discharged its
+       outputs after ``regen`` at a current set by the rising ramps, while the delay line ran at full swing, so
+       the two sides of the race followed different quantities.
+     - The latch gets a foot that ``regen`` closes, and the detector is a copy of that latch released by the same
+       edge with a 2 to 1 foot. Both sides then regenerate from the same start with the same devices.
+     - detector bench at tt, ss_cold and ff_hot (main configuration) and at a to f (crossings configuration),
+       on the extracted core
+   * - C2
+     - serious
+     - Over five mismatch samples at tt the boundary moved 1.6 times down and 2.2 times up, and one sample gave
+       0.092 LSB.
+     - The replica's imbalance is a 2 to 1 foot, large against its own offset, and the race starts from the
+       comparator's own ``regen``, so the thresholds of the input devices do not enter.
+     - detector rows over 10 fixed-seed mismatch samples at tt, every sample held, on the extracted core
+   * - C3
+     - serious
+     - The noise was 0.508 LSB at a, and the estimate left out the latch's own noise while it discharges before
+       regeneration.
+     - The bench adds the discharge term. The integration capacitors went to 150 fF and the input devices to
+       12 um, so a is at about 0.4 LSB.
+     - noise bench at the three corners and at a to f
+   * - C4
+     - minor
+     - The latch terms of the noise were referred through the gain to the latch nodes, an assumption that the
+       row depended on.
+     - The bench measures the sensitivity: a charge moved between ``out_p`` and ``out_n`` just after precharge
+       releases, and the trip point found again by bisection.
+     - noise bench, which prints the sensitivity at every corner
+   * - C5
+     - minor
+     - At b the noise deck stopped with "timestep too small" and printed no figure.
+     - Each run is repeated once with a shorter maximum step.
+     - noise bench at b
+   * - C6
+     - minor
+     - A one-sided sensor bows 47.5 LSB and pulls a sense node below avss, the gain falls 2.2% per 0.1 pF of
+       common mode, and the trim's sign is easy to get wrong.
+     - Notes for the datasheet.
+     - datasheet, not written yet
+   * - C7
+     - minor
+     - Idle leakage is 485 nW at ff_hot, so the analog supply alone is 0.81 uW there.
+     - Power at every corner, with leakage by block, goes in the datasheet.
+     - convert bench at every corner; the datasheet is not written yet
+
+Review of the detector redesign
+-------------------------------
+
+The change of detector was reviewed before it was drawn by a reviewer who had no part in it and had only the
+requirements, the plan and the circuit. The reviewer worked cases by hand and in a testbench of the core alone
+(sense nodes of 4.55 pF, ``meta`` fed back to ``drop``, 5 ps maximum step, mismatch on the detector only). The
+circuit reviewed still had input devices on both ramps in the replica and five extra loads on each side. Zero
+input at every corner, inputs of 5 to 300 mV, a decision that resolves just as ``meta`` is set, the reset and
+precharge of every node, the offset budget and the core's idle leakage were worked through without a fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - serious
+     - The replica's own mismatch outweighs its 2 to 1 foot. Over 60 replica mismatch samples at f, 3 flagged
+       an input of 1 LSB. One of 30 samples at c put the boundary near 0.006 LSB. Per sigma of offset the replica's
+       input devices, cross pair and feet each move its delay by 7 to 12 ps, against 33 to 150 ps of comparator
+       time per e-fold of input.
+     - The replica's input devices were removed, so no device that the ramps drive is left in the replica. The
+       devices of the cross pair and feet were not enlarged.
+     - detector rows over 10 fixed-seed samples at tt on the extracted core, every sample held. The reviewer's
+       60-sample runs at c, e and f were not repeated on the changed circuit.
+   * - N2
+     - serious
+     - The nominal boundary spreads 3.2 times over the corners and crossings (0.20 to 0.64 LSB on that
+       schematic). The gain from the input to the latch at ``regen`` sets it, and supply moves it most. Above
+       0.5 LSB the plan's code-error budget no longer holds: 1.3 plus 0.4 LSB by hand at f, against 1.5 LSB.
+     - No change of circuit. On the extracted core the window is inside 0.1 to 1 LSB at all nine corners and
+       crossings. The code-error row is held at tt, ss_cold and ff_hot by the convert bench. The whole converter
+       was not run at the crossings, so the hand estimate at f stands open.
+     - detector bench at the nine corners and crossings; convert bench at the three corners
+   * - N3
+     - serious
+     - A 50 ps maximum step reads the boundary 15 to 30% low (198 uV at tt at 10, 5 and 2 ps, 150 uV at 50 ps),
+       because the latch takes 33 to 55 ps per e-fold of input.
+     - The detector bench puts a breakpoint every 10 ps from 0.3 ns before ``regen`` to 2 ns after it, and
+       every 0.5 ns elsewhere while the latch decides.
+     - detector bench
+   * - N4
+     - minor
+     - A decision takes 1.08 pJ at tt against 2.5 pJ a conversion in the plan. The ramps take 0.42 pC of the
+       0.9 pC, and 0.21 pC is crowbar at the falling edge of ``latch``, when the stack nodes are precharged while
+       the ramps are still high.
+     - Not changed. The analog power row holds at tt. A device in series with the input devices, opened by
+       ``enable``, would remove the crowbar and is left for a later revision.
+     - convert bench (analog power at tt)

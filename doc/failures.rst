@@ -90,5 +90,60 @@ Operating point of the core benches
    falls back to a transient one.
 
 Timestep too small during a decision
-   At ss_cold a few detector runs stopped with "timestep too small" while the latch resolved. The bench runs at
-   a 5 ns maximum step and repeats a failed run once at 1 ns (3 of 37 runs at ss_cold needed it).
+   At ss_cold a few detector runs stopped with "timestep too small" while the latch resolved. The bench repeats
+   a failed run once at a 1 ns maximum step.
+
+Race decided by the time step
+   With a 5 ns maximum step the detector bench flagged inputs up to 1.07 LSB below the trip point at tt but not
+   a decision 0.02 LSB from it, and rerunning single decisions at a 0.02 ns step turned several outcomes round.
+   The race between ``ready`` and the replica is settled by tens of picoseconds, which the step control did not
+   resolve. The deck now carries a source that drives nothing and has a breakpoint every 0.1 ns while the latch
+   decides. Four decisions near the boundaries came out as at 0.02 ns with breakpoints every 0.05, 0.1 and
+   0.2 ns, and a run takes 6 to 8 s instead of 140 s.
+
+Detector window over the ranges
+   Run at the crossings of supply, temperature and process, the first detector flagged from 0.037 LSB (ss,
+   1.32 V, -20 C) to 1.23 LSB (ff, 1.32 V, 85 C). Its delay line started at ``regen`` and ran at full swing,
+   while the comparator after ``regen`` still discharged its outputs at a current set by the rising ramps, so
+   the two sides of the race followed different quantities. The comparator latch now has a foot that ``regen``
+   closes, so after ``regen`` it regenerates from a fixed drive, and the detector is a copy of that latch
+   released by the same edge with its foot split 2 to 1.
+
+Detector window over mismatch
+   A replica latch released by the ramps themselves (explored in a deck of the core alone driven from voltage
+   sources, not kept) tracked the corners better than the delay line, but six mismatch samples at tt put it
+   between 0.09 and 1.7 LSB, because its start hangs on the threshold of its own input devices and the ramps
+   move only a few millivolts in one latch time constant. The next replica was released by ``regen`` but kept
+   input devices on both ramps, so that its stack nodes started where the comparator's were. On the extracted
+   core its ten mismatch samples gave 0.076 to 0.64 LSB, and sample 4 missed the 0.1 LSB row. The input
+   devices were taken out of the replica, which leaves nothing in it that the ramps drive.
+
+Replica slowed by its load wiring
+   The schematic's replica had five extra inverter loads on each output to set the window. Drawn, their gates
+   hang on long tracks, and the extracted core flagged only from 0.03 to 0.11 LSB over the nine corners. Two
+   loads set the window near 0.3 LSB on the extracted core.
+
+Noise at the fast, hot, low-supply crossing
+   With the latch's shot noise during its discharge added and the latch terms referred by the measured trip
+   shift, the noise was 0.527 LSB at ff, 1.08 V, 85 C with bcs capacitors and 0.432 LSB at ff_hot. The input
+   pair already works near its gm/I limit, so the first-stage noise falls only as the square root of the
+   integration capacitance. The integration capacitors went from 73.5 fF to 150 fF and the input devices from
+   8 um to 12 um wide, which gives 0.408 LSB at that crossing for 0.37 pJ more a decision at tt.
+
+Noise trip runs stopping at ff_hot
+   The noise bench's trip runs on the core alone stopped with "timestep too small" near the trip point at a
+   5 ns and again at a 1 ns maximum step. They run at 0.2 ns and repeat once at 0.05 ns.
+
+Layout of the core
+------------------
+
+Offset of the first drawn core
+   The first drawn core tripped at -1.74 mV against about 0 on the schematic, so it decided 1 at -0.5 mV on its
+   own bench. Its ramp_p node carried 2.6 fF more wiring than ramp_n and sat next to the ``latch`` and
+   ``enable_b`` spines (4.7 fF against none). Each fF of static imbalance moved the trip point by about 0.5 mV,
+   and coupling to a net that switches as integration starts did about as much. The first stage was redrawn as
+   mirror halves: the input devices are split into fingers in the order A B B A B A A B, the ramp tracks run over
+   equal lengths next to each other, the ramps reach the detector on short spines beside the middle, and no other
+   net's spine runs next to one ramp only. A second clock spine on the other side of the latch cell evens out the
+   coupling of ``enable`` to the stack nodes, which had moved the trip point by a further 0.75 mV. The drawn core
+   now trips within 0.1 mV of the schematic at tt.

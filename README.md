@@ -74,7 +74,10 @@ pending list.
 ```
 make typ      # whole converter at the typical corner: codes, error in LSB and analog power
 make test     # the project's tests, the pending list, then signoff run on signoff/noowattcapsar.toml (what CI calls)
+make core     # draws cdc_core into build/core/cdc_core.gds, with doc/cdc_core.png and the extracted netlist
 ```
+
+The drawn core is judged on its own by `signoff run signoff/cdc_core.toml`, after `make core`.
 
 One whole-converter conversion takes about 48 s of CPU at tt, so the eleven conversions of the convert bench take
 about 9 minutes a corner. The whole `signoff run` took 12 min 46 s on 8 cores (84 minutes of CPU).
@@ -100,15 +103,42 @@ When the detector flags a decision (`meta`), the trial code stands as the result
 further latch pulse or DAC move, and `done` still comes at cycle 12. The core drops its own latch at once on
 `meta`, so a metastable comparator draws no crowbar current for the rest of the half cycle.
 
+### Detector
+
+The detector has to say whether the comparator took longer than a window to decide, with the window set in
+LSB of input. For an input v the latch starts regenerating from a difference G v, where G is the gain from the
+input to the latch at `regen`, and it resolves tau ln(Vf / (G v)) later (Vf is the swing that `ready` needs).
+A reference that fires Td after `regen` therefore flags inputs below Vf / G exp(-Td / tau). G is set by the
+first stage (its gm/I times the hand-off level) and by how far the latch's stack nodes have fallen, and it moves
+by about 3 over supply, temperature and process. Td / tau has to stay put as well, and that is where the first
+detector failed: its stages ran at full swing, while the comparator after `regen` still discharged its outputs
+at a current set by the rising ramps. Between slow and cold at 1.32 V and fast and hot with wcs capacitors the
+window moved from 0.037 to 1.23 LSB.
+
+Two things now make both sides of the race alike. The comparator latch has a foot, two NMOS stacks closed by
+`regen`, so once a stack node has fallen both are pulled to avss and the latch regenerates from a fixed drive.
+The detector is a copy of that latch (the same cell in the layout) released by the same `regen` edge. It has
+no input devices, and its foot is split 2 to 1, an imbalance that is large against its own offset, so it always
+resolves the same way and in a nearly fixed number of tau. Two extra inverter loads on each replica output, with their
+wiring, slow it enough to set the window near 0.3 LSB (without them the window passes 1.5 LSB at tt). What is left moves with G, so the window is widest
+where G is smallest (hot, low supply) and narrowest at high supply and cold.
+
+Any part of the replica that the ramps drive puts its own thresholds into the race. The ramps take about 8 ns to
+reach the hand-off while tau is 40 to 100 ps, so a few millivolts of threshold mismatch there are several tau.
+A replica released by the ramps alone spread from 0.09 to 1.7 LSB over six mismatch samples (an exploratory
+deck of the core alone, driven from voltage sources and not kept). One that was released by `regen` but also had
+input devices on both ramps, to start its stack nodes where the comparator's are, gave 0.076 to 0.64 LSB over the
+ten samples of the detector bench on the extracted core, and missed the 0.1 LSB row in one of them.
+
 ### Blocks
 
 | block | contents |
 |---|---|
 | `excitation` | transmission gates for the two sensor drives and the two baseline drives, 1.15 pF baseline capacitors, sense-node reset switches |
 | `dac` | two 5+5 bridge arrays of 30 fF units in antiphase, a 127-unit trim array on each LSB node, LSB-node reset, plate drivers gated by `excite` |
-| `comparator` | double-tail comparator with a PMOS input pair, integrating first stage, cross-coupled latch, `decision`, `ready` and `regen` |
-| `detector` | three regenerating stages started from `regen`, an arbiter that races them against `ready`, and the flag latch for `meta` |
-| `cdc_core` | comparator and detector, the part that will be drawn |
+| `comparator` | double-tail comparator with a PMOS input pair, integrating first stage, cross-coupled latch with a foot closed by `regen`, `decision`, `ready` and `regen` |
+| `detector` | a replica of the comparator latch released by `regen` with a 2 to 1 foot, an arbiter that races it against `ready`, and the flag latch for `meta` |
+| `cdc_core` | comparator and detector, drawn by `layout/cdc_core.tcl` |
 | `cdc_analog` | the analog top: excitation, DAC and core, with the comparator's `drop` joined to `meta` |
 | `sar_controller` | SAR register with metastable-then-set, cycle counter and two latch-based clock gates |
 
@@ -125,11 +155,14 @@ at 0 pF is exactly mid code on the mismatch-free schematic.
   analog top joins the two, and the detector bench can hold `drop` low to find the true trip point.
 - Each sense-node and LSB-node reset switch is two minimum NMOS devices in series, whose middle node is pulled to
   avdd once reset is low. A longer channel leaks more in this PDK, so a single long switch was worse.
-- The first stage integrates on about 95 fF a node instead of 45 fF, because its input pair sits in moderate
-  inversion and 45 fF left the noise over 0.5 LSB at ff_hot.
-- The comparator and detector take about 0.9 pJ a decision, about 9 pJ a conversion against the 2.5 pJ
-  budgeted, because of the larger integration capacitors and first-stage outputs that charge all the way to
-  avdd. Analog power is still within its row at tt (0.29 uW).
+- The first stage integrates on 150 fF capacitors (about 175 fF a node) instead of 45 fF, with 12 um input
+  devices, because the input pair sits near its gm/I limit and the noise at the fast, hot, low-supply
+  crossing only falls as the square root of the capacitance.
+- The detector is a replica of the comparator latch instead of an inverter delay line, and the comparator latch
+  has a foot closed by `regen` (see Detector).
+- The comparator and detector take about 1.65 pJ a decision on the extracted core at tt, about 16 pJ a
+  conversion against the 2.5 pJ budgeted, because of the larger integration capacitors and first-stage outputs
+  that charge all the way to avdd.
 - The controller has 39 flops and 2 clock-gate latches against the 34 flops that its energy budget assumed.
 - `done` rises at cycle 12 and stays high until the next start is taken. `code`, `decisions` and `mts` hold
   until the next conversion ends. `rst_n` is asynchronous and must be released while `start` is low.
@@ -165,6 +198,7 @@ at 0 pF is exactly mid code on the mismatch-free schematic.
 
 | path | contents |
 |---|---|
+| `layout/` | Magic script that draws `cdc_core` from the kit's device generators, and the script for its picture |
 | `spice/` | one subcircuit a file: `excitation`, `dac` (written by `generate_dac.py`), `comparator`, `detector`, `cdc_core`, and the analog top `cdc_analog` |
 | `rtl/` | `sar_controller.sv` and its cosimulation wrapper `sar_cosim.sv` |
 | `benches/` | ngspice decks and command benches, with the converter fixture and the controller's d_cosim subcircuit |
