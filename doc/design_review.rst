@@ -21,14 +21,16 @@ specification was eased. The last column names the bench or run that now covers 
        mid supply. The ratio moves by about 1.9 from ss_cold to ff_hot, so a chain tuned at one corner flags up to
        2 LSB or under 0.02 LSB at the other, and both detector rows fail.
      - The delay line is made of stages that regenerate like the latch (the latch's own devices and load, released
-       with a large built-in imbalance), so its delay counts in the latch time constant at every corner.
-     - detector bench at tt, ss_cold and ff_hot; the crossings and a short core mismatch run are not run yet
+       with a large built-in imbalance), so its delay counts in the latch time constant at every corner. C1 below
+       replaced that line by a replica of the latch itself.
+     - detector bench at tt, ss_cold and ff_hot and at the six crossings, and 10 mismatch samples at tt, on the
+       extracted core
    * - R2
      - serious
      - Starting the race from a gate on the first-stage ramp adds the gate's threshold over the ramp slope to the
        window, 6 to 12 latch time constants, and a few fF of wiring move the boundary from 0.09 to 1 LSB.
      - The race starts from the latch's own nodes as they leave reset (``regen``).
-     - detector bench on the schematic at every corner; the extracted core is not drawn yet
+     - detector bench on the extracted core at every corner and crossing
    * - R3
      - serious
      - A flagged decision keeps its trial code, so an input up to the threshold below a code comes out one code
@@ -81,9 +83,7 @@ specification was eased. The last column names the bench or run that now covers 
        about 0.18 and 0.06 mV at the input, which turns 0.38 LSB into 0.53 LSB at ff_hot.
      - The noise bench adds the latch's noise at hand-off and both stages' reset kT/C in quadrature. The latch
        term is taken at the latch nodes and referred to the input through the gain from the input to those
-       nodes, measured in the same run (44 to 97). Referred through the first-stage gain alone (6.6 at ff_hot)
-       it would be about 220 uV and the row would fail, so this choice of gain carries the row and is stated
-       with the figures.
+       nodes, measured in the same run (44 to 97). C4 below replaced that referral by a measured sensitivity.
      - noise bench
    * - S2
      - serious

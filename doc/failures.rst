@@ -116,7 +116,8 @@ Detector window over mismatch
    move only a few millivolts in one latch time constant. The next replica was released by ``regen`` but kept
    input devices on both ramps, so that its stack nodes started where the comparator's were. On the extracted
    core its ten mismatch samples gave 0.076 to 0.64 LSB, and sample 4 missed the 0.1 LSB row. The input
-   devices were taken out of the replica, which leaves nothing in it that the ramps drive.
+   devices were taken out of the replica, which leaves nothing in it that the ramps drive. The ten samples
+   then gave 0.199 to 0.481 LSB in the run of the README's results.
 
 Replica slowed by its load wiring
    The schematic's replica had five extra inverter loads on each output to set the window. Drawn, their gates

@@ -12,8 +12,8 @@ gated off.
  sensor ----------<-| excitation |--------+->| cdc_core              |-----------+--> controller
   pair    drive_n   | and reset  |  sense_n|  |  comparator (double   |  meta     |    (SystemVerilog,
  (bench) ---------<-|  switches  |------+ |  |  tail) and detector   |--------+  |     d_cosim with
-                    +------------+      | |  |  (regenerative delay  |<-drop--+  |     Verilator in
-                    +-------------------+ |  |  line racing ready)   |           |     ngspice)
+                    +------------+      | |  |  (replica latch       |<-drop--+  |     Verilator in
+                    +-------------------+ |  |  racing ready)        |           |     ngspice)
    dac[9:0] ------->| 5+5 bridge DAC p/n  |-+  +-----------------------+           |
    trim[6:0] ------>| and trim array      |                latch <----------------+
                     +---------------------+
@@ -21,47 +21,69 @@ gated off.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads; no block is drawn yet) and
-from the run named beside it. Nothing here comes from an extracted layout or from the model, which are not
-built yet.
+The comparator and detector core (`cdc_core`) is drawn, and every row that simulates it runs on its extracted
+netlist (C only, from Magic through `signoff extract`). The excitation and the DAC are still schematics with
+estimated wire loads. Nothing here comes from the model, which is not built yet.
 
-The figures were made by one `signoff run signoff/noowattcapsar.toml` of commit 5728d27 on this machine (its
-table is `build/signoff/noowattcapsar/spec/table.md`), all from the schematic.
+All figures below come from one clean-clone run of `.ci/run` on commit e578f43 (`make test`, which runs `signoff
+run` on the three configurations in `signoff/`). Its tables are `build/signoff/NAME/spec/table.md`. It took
+29 min 49 s on 8 cores (194 minutes of CPU).
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | conversions not finished or out of order (nine values, trim -60 and +60) | 0 | 0 | 0 | 0 | convert |
-| code error after the endpoint fit | 1.5 LSB | 0.75 | 0.75 | 0.625 | convert |
-| analog power at 10 kS/s | 0.6 uW at tt | 0.291 | 0.244 | 0.814 | convert |
-| largest energy of a conversion | | 28.5 pJ | 24.3 pJ | 40.4 pJ | convert |
-| idle power (leakage) | | 6.9 nW | 0.5 nW | 485 nW | convert |
-| comparator noise, an estimate from .noise | 0.5 LSB rms | 0.313 | 0.247 | 0.413 | noise |
-| detector flag boundary, nearer side | at least 0.1 LSB | 0.151 | 0.166 | 0.251 | detector |
-| detector flag boundary, farther side | at most 1 LSB | 0.201 | 0.174 | 0.262 | detector |
-| offset before trim, 3 sigma of 30 mismatch samples | 40 LSB | -18.5 to +15.5 | | | offset |
-| drift from -20 to 85 C after a trim at 27 C, nominal supply | 3 LSB | 1 | 0 | 0 | drift |
+| code error after the endpoint fit | 1.5 LSB | 0.5 | 0 | 0.5 | convert |
+| analog power at 10 kS/s | 0.6 uW at tt | 0.343 | 0.276 | 0.824 | convert |
+| largest energy of a conversion | | 33.8 pJ | 27.5 pJ | 46.5 pJ | convert |
+| idle power (leakage) | | 5.8 nW | 0.5 nW | 425 nW | convert |
+| comparator noise, an estimate from .noise | 0.5 LSB rms | 0.233 | 0.184 | 0.306 | noise |
+| detector flag boundary, nearer side | at least 0.1 LSB | 0.270 | 0.363 | 0.293 | detector |
+| detector flag boundary, farther side | at most 1 LSB | 0.316 | 0.387 | 0.363 | detector |
+| detector boundaries over 10 mismatch samples, every sample | 0.1 to 1 LSB | 0.199 to 0.481 | | | detector |
+| offset before trim, 3 sigma of 30 mismatch samples | 40 LSB | -15.2 to +15.8 | | | offset |
+| drift from -20 to 85 C after a trim at 27 C, nominal supply | 3 LSB | 0 | 0 | 1 | drift |
 | lowest bridge LSB node over trim -60 and +60 | at least -0.05 V | -0.0016 | -0.0015 | -0.0017 | dac |
 | avdd less the highest bridge LSB node | at least 0 V | 0.049 | 0.045 | 0.055 | dac |
 | trim step at the sign carry | 0.75 to 1.25 LSB | 1.000 | 1.000 | 1.000 | dac |
 | code shift from trim -60 to +60 | 118 to 122 LSB | 120 | 120 | 120 | dac |
 | controller mismatches in cosimulation | 0 | 0 | | | controller |
 
-At tt the nine values give codes from 89 (-1 pF) to 934 (+1 pF), about 106 codes for each 0.25 pF, and 0 pF
-gives 512 after one flagged decision. The convert bench prints each value's code, error, decisions and flag.
-The last three rows of the upper part and the DAC rows are the project's own. Power is a row at tt only; the
-ff_hot figure is given because leakage at 85 C dominates it.
+The same run judged the core at the crossings of the specification's ranges (`signoff/noowattcapsar_crossings.toml`,
+rows at the specification's limits, on the extracted core):
 
-The noise estimate is the first stage's .noise integrated over its integration window, with the latch's noise
-at hand-off and both stages' reset kT/C added in quadrature. The latch term is referred to the input through the
-gain from the input to the latch nodes (44 to 97, measured in the same run). Referred through the first-stage
-gain alone it would be about 220 uV at ff_hot and the row would miss, so that choice is listed as open.
+| crossing | process, supply, temperature, passives | noise (LSB rms) | nearer boundary (LSB) | farther boundary (LSB) |
+|---|---|---|---|---|
+| a | ff, 1.08 V, 85 C, bcs | 0.379 | 0.434 | 0.527 |
+| b | ss, 1.32 V, -20 C, wcs | 0.155 | 0.176 | 0.199 |
+| c | ss, 1.08 V, -20 C, bcs | 0.212 | 0.340 | 0.363 |
+| d | ff, 1.32 V, 85 C, wcs | 0.266 | 0.293 | 0.363 |
+| e | ff, 1.32 V, -20 C, bcs | 0.208 | 0.176 | 0.223 |
+| f | ss, 1.08 V, 85 C, wcs | 0.282 | 0.481 | 0.551 |
 
-Not run yet: the drawn core and its extraction, the model and its agreement, the logic bench, the Icarus reset
-test, the OpenROAD flow, the crossings of the specification's ranges, a mismatch run of the core, and the
-three stretch rows (the model's INL, the measured metastable-then-set saving and the controller's power), which
-signoff prints as not measured.
+The drawn core (`signoff/cdc_core.toml`) has no DRC error in the kit's KLayout deck, matches its schematic in
+netgen (125 devices, 8 ports), decides correctly and unflagged on its own bench
+at plus and minus 0.5, 2 and 20 mV at all three corners, and measures 46.95 by 101.20 um (4751 um2). The project's own rule script finds
+no LU.b and no wide-metal spacing violation on it. Its planted layout fault (one integration capacitor on the
+wrong ramp) fails LVS, and the trim fault fails the trim_range row.
 
-Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
+![cdc_core layout](doc/cdc_core.png)
+
+At tt the nine values give codes from 90 (-1 pF) to 934 (+1 pF), and 0 pF gives 512 after one flagged
+decision. The convert bench prints each value's code, error, decisions and flag. Rows other than those of the
+specification (the detector mismatch rows, the DAC rows and the controller row) are the project's own. Power is
+a row at tt only, and the ff_hot figure is given because leakage at 85 C dominates it.
+
+The noise estimate is the first stage's .noise integrated over its integration window, with the latch's noise at
+hand-off, its shot noise while it discharges before regeneration, and the ramps' reset kT/C, added in quadrature.
+The latch terms are referred to the input by a measured sensitivity: a charge moved between the latch outputs just
+after precharge releases, and the trip point found again by bisection (1/53 of the output step at tt, 1/37 at
+ff_hot). A decision takes 1.43 pJ at tt on the extracted core.
+
+Not run yet: the model and its agreement, the logic bench, the Icarus reset test, the OpenROAD flow, the whole
+converter at the crossings, a mismatch run of the detector at the crossings, and the three stretch rows (the
+model's INL, the measured metastable-then-set saving and the controller's power), which signoff prints as not
+measured. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their
+reasons.
 
 ## Setting up
 
@@ -73,14 +95,18 @@ pending list.
 
 ```
 make typ      # whole converter at the typical corner: codes, error in LSB and analog power
-make test     # the project's tests, the pending list, then signoff run on signoff/noowattcapsar.toml (what CI calls)
-make core     # draws cdc_core into build/core/cdc_core.gds, with doc/cdc_core.png and the extracted netlist
+make core     # draws cdc_core into build/core/cdc_core.gds, runs the rule script, writes doc/cdc_core.png and the extracted netlist
+make test     # the core, the project's tests, the pending list, then signoff run on every configuration in signoff/ (what CI calls)
 ```
 
-The drawn core is judged on its own by `signoff run signoff/cdc_core.toml`, after `make core`.
+`make core` needs Magic and KLayout's Python module as well. `make rules` runs the project's own LU.b and
+wide-metal spacing script (`scripts/rules.py`) on the drawn core. The drawn core is judged on its own by
+`signoff run signoff/cdc_core.toml`, and the crossings by `signoff run signoff/noowattcapsar_crossings.toml`.
 
 One whole-converter conversion takes about 48 s of CPU at tt, so the eleven conversions of the convert bench take
-about 9 minutes a corner. The whole `signoff run` took 12 min 46 s on 8 cores (84 minutes of CPU).
+about 9 minutes a corner. A detector bench takes about 8 minutes of CPU a corner or mismatch sample (30
+transients, each with 10 ps breakpoints around the latch decision), and the detector rows are the longest part
+of CI.
 
 `make corners` repeats the converter run at ss_cold and ff_hot, and `make mc` runs the offset bench over the
 fixed-seed mismatch run of its row. `.ci/run` installs the packages and calls `make test`.
@@ -128,7 +154,8 @@ reach the hand-off while tau is 40 to 100 ps, so a few millivolts of threshold m
 A replica released by the ramps alone spread from 0.09 to 1.7 LSB over six mismatch samples (an exploratory
 deck of the core alone, driven from voltage sources and not kept). One that was released by `regen` but also had
 input devices on both ramps, to start its stack nodes where the comparator's are, gave 0.076 to 0.64 LSB over the
-ten samples of the detector bench on the extracted core, and missed the 0.1 LSB row in one of them.
+ten samples of the detector bench on the extracted core (a `signoff sim` run with the bench's earlier 0.1 ns
+breakpoints), and missed the 0.1 LSB row in one of them.
 
 ### Blocks
 
@@ -198,10 +225,11 @@ at 0 pF is exactly mid code on the mismatch-free schematic.
 
 | path | contents |
 |---|---|
-| `layout/` | Magic script that draws `cdc_core` from the kit's device generators, and the script for its picture |
+| `layout/` | Magic script that draws `cdc_core` from the kit's device generators, and the script for its picture (`doc/cdc_core.png`, written by `make core`) |
+| `scripts/` | the project's own LU.b and wide-metal spacing check of a GDS, tested on the drawn cases in `tests/cases/` |
 | `spice/` | one subcircuit a file: `excitation`, `dac` (written by `generate_dac.py`), `comparator`, `detector`, `cdc_core`, and the analog top `cdc_analog` |
 | `rtl/` | `sar_controller.sv` and its cosimulation wrapper `sar_cosim.sv` |
 | `benches/` | ngspice decks and command benches, with the converter fixture and the controller's d_cosim subcircuit |
-| `meas/` | measurement code (endpoint fit, power, bisection, trim and drift), tested in `tests/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met |
+| `meas/` | measurement code (endpoint fit, power, bisection, trim, drift, noise terms, and the core's netlist as the benches see it), tested in `tests/` |
+| `signoff/` | the converter's configuration with the locked limits, the crossings configuration, the drawn core's configuration, and the pending list |
+| `doc/` | the design review tables, the design failures met, and the core's layout picture |
