@@ -27,7 +27,9 @@ estimated wire loads. Nothing here comes from the model, which is not built yet.
 
 All figures below come from one clean-clone run of `.ci/run` on commit e578f43 (`make test`, which runs `signoff
 run` on the three configurations in `signoff/`). Its tables are `build/signoff/NAME/spec/table.md`. It took
-29 min 49 s on 8 cores (194 minutes of CPU).
+29 min 49 s on 8 cores (194 minutes of CPU). A second clean-clone run, of commit 7810840 (which changes only the
+documents and the pending list), gave the same figures in 34 min 15 s, so CI sits at about the 30 minutes it
+aims at, with the ten detector mismatch samples as its longest part.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
