@@ -2,7 +2,6 @@
 """Detector window bench: trip point and both flag boundaries of the core on the sense-node network."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -113,8 +112,7 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.netlist_text = Path(self.netlist).read_text()
-        self.core = netlist.core_definition(self.netlist_text, (ROOT / "spice" / "cdc_core.sp").read_text())
+        self.core = netlist.core_definition(Path(self.netlist).read_text(), (ROOT / "spice" / "cdc_core.sp").read_text())
         self.results = {}
         self.regen_ns = None
 
@@ -132,26 +130,12 @@ class Bench:
             drop, drop_net = "Vdrop drop_src 0 0\nRdrop drop_src drop 1k", "drop"
         name = f"run{len(self.results) + 1:03d}"
 
-        for attempt, max_step in enumerate(MAX_STEPS):
-            deck = DECK.format(header=self.header, netlist=self.netlist, core=self.core, sensor=SENSOR,
-                               dsens=f"{dsens:.6e}", low_inputs=low, drop=drop, drop_net=drop_net,
-                               max_step=max_step, steps=breakpoints(self.regen_ns),
-                               half_supply=f"{self.vdd / 2:.4f}")
-            run = name if attempt == 0 else f"{name}_step{max_step}"
-            (self.folder / f"{run}.sp").write_text(deck)
-            result = subprocess.run(["ngspice", "-b", f"{run}.sp"], cwd=self.folder,
-                                    capture_output=True, text=True)
-            output = result.stdout + result.stderr
-            (self.folder / f"{run}.log").write_text(output)
-            if "timestep too small" not in output.lower():
-                break
-
-        if result.returncode != 0:
-            raise search.SearchError(f"ngspice failed in {run} (exit {result.returncode})")
-        for marker in ("Error", "timestep too small", "simulation(s) aborted"):
-            if marker in output:
-                raise search.SearchError(f"ngspice reports '{marker}' in {run}")
-        found = search.figures(result.stdout, NAMES)
+        decks = [(max_step, DECK.format(header=self.header, netlist=self.netlist, core=self.core, sensor=SENSOR,
+                                         dsens=f"{dsens:.6e}", low_inputs=low, drop=drop, drop_net=drop_net,
+                                         max_step=max_step, steps=breakpoints(self.regen_ns),
+                                         half_supply=f"{self.vdd / 2:.4f}"))
+                 for max_step in MAX_STEPS]
+        found = search.simulate(self.folder, name, decks, NAMES)
         found["vdiff_code512"] = found["sense_p_code512"] - found["sense_n_code512"]
         found["vdiff_code513"] = found["sense_p_code513"] - found["sense_n_code513"]
         if self.regen_ns is None:

@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -227,22 +226,9 @@ class Bench:
         """Run a deck, once more with the second maximum step after 'timestep too small', and read its figures."""
         self.count += 1
         name = f"{self.count:03d}_{name}"
-        for max_step in steps:
-            run = name if max_step == steps[0] else f"{name}_step{max_step}"
-            text = netlist.probe(deck.replace("{max_step}", max_step), self.netlist_text)
-            (self.folder / f"{run}.sp").write_text(text)
-            result = subprocess.run(["ngspice", "-b", f"{run}.sp"], cwd=self.folder, capture_output=True, text=True)
-            output = result.stdout + result.stderr
-            (self.folder / f"{run}.log").write_text(output)
-            if "timestep too small" not in output.lower():
-                break
-
-        if result.returncode != 0:
-            raise search.SearchError(f"ngspice failed in {run} (exit {result.returncode})")
-        for marker in ("Error", "Timestep too small", "simulation(s) aborted"):
-            if marker in output:
-                raise search.SearchError(f"ngspice reports '{marker}' in {run}")
-        return search.figures(result.stdout, names)
+        decks = [(max_step, netlist.probe(deck.replace("{max_step}", max_step), self.netlist_text))
+                 for max_step in steps]
+        return search.simulate(self.folder, name, decks, names)
 
     def frame(self):
         low = "\n".join(f"V{name} {name}_src 0 0\nR{name} {name}_src {name} 1k" for name in LOW_INPUTS)

@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 
 
 class SearchError(Exception):
@@ -61,3 +62,29 @@ def figures(text, names):
     if missing:
         raise SearchError("missing from the simulator output: " + ", ".join(missing))
     return found
+
+
+def simulate(folder, name, decks, names):
+    """Run decks, a list of (maximum step, deck text), in folder and read the named figures.
+
+    The first deck runs as name; the next one runs, as name_stepSTEP, only when the one before stopped
+    with 'timestep too small'. Each run's deck and log are kept. A non-zero exit, an error, a time
+    step failure or an aborted simulation in the last run fails.
+    """
+    for index, (max_step, text) in enumerate(decks):
+        run = name if index == 0 else f"{name}_step{max_step}"
+        (folder / f"{run}.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", f"{run}.sp"], cwd=folder, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        (folder / f"{run}.log").write_text(output)
+        if "timestep too small" not in output.lower():
+            break
+
+    if result.returncode != 0:
+        raise SearchError(f"ngspice failed in {run} (exit {result.returncode})")
+    if "timestep too small" in output.lower():
+        raise SearchError(f"ngspice reports 'timestep too small' in {run}")
+    for marker in ("Error", "simulation(s) aborted"):
+        if marker in output:
+            raise SearchError(f"ngspice reports '{marker}' in {run}")
+    return figures(result.stdout, names)

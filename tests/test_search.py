@@ -57,3 +57,26 @@ def test_garbled_figure_fails():
 def test_conflicting_figures_fail():
     with pytest.raises(search.SearchError, match="twice"):
         search.figures("flag = 0\nflag = 1.2\n", ["flag"])
+
+
+PRINTING_DECK = """figure deck
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+echo level = 0.25
+.endc
+.end
+"""
+
+
+def test_simulate_reads_figures_and_keeps_the_run(tmp_path):
+    found = search.simulate(tmp_path, "run001", [("5n", PRINTING_DECK)], ["level"])
+    assert found == {"level": 0.25}
+    assert (tmp_path / "run001.sp").is_file() and (tmp_path / "run001.log").is_file()
+
+
+def test_simulate_fails_on_a_broken_deck(tmp_path):
+    broken = PRINTING_DECK.replace("R1 a 0 1k", "R1 a 0 nonsense_value")
+    with pytest.raises(search.SearchError):
+        search.simulate(tmp_path, "run001", [("5n", broken)], ["level"])
