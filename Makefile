@@ -8,16 +8,28 @@ CORNERS := tt ss_cold ff_hot
 
 .PHONY: typ corners mc test cosim
 
-# whole converter at the typical corner
+# Whole converter: the bench's summary and row verdicts from signoff sim, then the table of each
+# corner or sample (code, error, decisions, flag, energy and supply power), which the bench only
+# keeps in its log. A failed run still prints the tables it has and then fails.
+TYP_OUT := build/signoff/typ
+CORNERS_OUT := build/signoff/corners
+MC_OUT := build/signoff/mc_convert
+
 typ: cosim core
-	signoff sim $(CONFIG) convert --corner tt
+	status=0; signoff sim $(CONFIG) convert --corner tt --out $(TYP_OUT) || status=$$?; \
+	python3 scripts/conversions.py $(TYP_OUT) && exit $$status
 
 corners: cosim core
-	for corner in $(CORNERS); do signoff sim $(CONFIG) convert --corner $$corner || exit 1; done
+	status=0; signoff sim $(CONFIG) convert -j 3 --out $(CORNERS_OUT) || status=$$?; \
+	python3 scripts/conversions.py $(CORNERS_OUT) && exit $$status
 
-# offset over the fixed-seed mismatch run of the offset row
+# offset over the fixed-seed mismatch run of its row, then the nine values and trim ends over five
+# fixed-seed samples at tt (outside CI), added to records/mismatch_convert.csv
 mc: cosim core
-	signoff sim $(CONFIG) offset --corner tt
+	signoff sim $(CONFIG) offset --corner tt --out build/signoff/mc_offset
+	status=0; signoff sim sweeps/mismatch_convert.toml convert --corner tt -j 3 --out $(MC_OUT) || status=$$?; \
+	python3 scripts/record.py convert $(MC_OUT) records/mismatch_convert.csv --status $$status; \
+	python3 scripts/conversions.py $(MC_OUT) && exit $$status
 
 # model fitted to block benches and compared with transistors at one corner
 CORNER ?= tt
