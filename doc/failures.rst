@@ -41,6 +41,17 @@ Operating point failing in mismatch samples
    conversion transient now starts from power-up with all nodes at 0 V (``uic``), while ``rst_n`` holds the
    controller and the analog blocks in reset.
 
+Time step failure in a conversion
+   At tt, 1.08 V, 27 C, a corner inside the specification's range that no configuration held, the conversion of
+   -0.5 pF stopped with "timestep too small" 18 ns into its last latch pulse, while the latch's stack nodes fell
+   through 0.7 V and before ``regen`` fired. In ``make mc`` on 23489cd, mismatch sample 3 at tt and 1.2 V stopped
+   with the same message at 7.01 us in its conversion at trim -60. The waveforms at 1.08 V are smooth up to the
+   stop, and the same deck with other step settings, or with the trapezoidal rule, converted -0.5 pF to 301 with
+   a flag, as at 1.2 V, so the stop is numerical. The runner now converts a stopped run again, first with a 5 ns
+   maximum step, trtol 1 and reltol 2e-5, then with the trapezoidal rule. A run that still stops fails its bench,
+   and every conversion bench prints its retries. The convert bench's rows also run at tt, 1.08 V, 27 C in a
+   configuration of their own.
+
 Excitation and DAC
 ------------------
 
@@ -184,3 +195,17 @@ Convert bench past its time limit in CI
    drift bench runs each conversion in its own process, and the detector bench searches the two flag boundaries
    side by side, so that no bench's longest chain of simulations comes near its limit when the machine is busy. In
    the clean-clone run of 023373c the longest benches took about 15 minutes each with every core busy.
+
+CI past its wall-time aim, then past its CPU budget
+   The clean-clone runs of ``.ci/run`` on 8 cores took 30 min 54 s on 382e247, 33 min 24 s on f59c4a6, 39 min
+   55 s on 023373c and 39 min 16 s on c81d3e0, every one with all configurations at SIGNOFF PASS and the same
+   figures. The time followed the machine more than the scheduling: the cores were busy until the last three
+   minutes of a run, and on the machine of the later runs a conversion took 54 s of CPU alone and 68 s with every
+   core busy, while 16 conversions side by side took 143 s against 73 s for 8, the same rate. A whole run was
+   about 300 core-minutes of simulation, so on a machine of 2 cores it would take about 150 minutes, past the
+   120 minutes that a CI run may last. Whole-converter conversions (convert 33, offset 30, drift about 24, model
+   27, at 54 to 85 s each) and the detector's bisection (about 27 fresh transients of about 12 s a corner or
+   sample) were nearly all of it. Splitting each bench's longest work into ngspice processes side by side (the
+   convert bench's eleven conversions into three, the model bench's nine over three beside its window search,
+   each drift conversion in its own process, both flag boundaries at once) had kept every bench inside its
+   30-minute limit on a busy machine, but it saved no CPU.

@@ -130,9 +130,9 @@ pending list. The datasheet's plot script also needs matplotlib, which CI does n
 draw the plots.
 
 ```
-make typ          # whole converter at the typical corner: codes, error in LSB and analog power
-make corners      # the same at ss_cold and ff_hot
-make mc           # offset over the fixed-seed mismatch run of its row
+make typ          # whole converter at tt: each value's code, error, decisions, flag and energy, and the power
+make corners      # the same table at tt, ss_cold and ff_hot
+make mc           # offset over its 30 mismatch samples, then the table over 5 mismatch samples at tt, recorded
 make core         # draws cdc_core, runs the rule script, writes doc/cdc_core.png and the extracted netlist
 make model        # fits the model at CORNER (default tt) and compares it with nine transistor conversions
 make inl          # the model's full-range INL over 10 mismatch samples, added to records/inl.csv
