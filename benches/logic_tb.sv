@@ -463,6 +463,35 @@ module logic_tb;
     wait_results(due + 1);
   endtask
 
+  // A large result, then a small input with start held, so the second conversion is taken at
+  // the edge after the first one ends. A trial register left at the last result would try the
+  // second input from there, and it has to start at mid code.
+  task automatic large_then_small(input real first_pf, input real second_pf);
+    integer     due;
+    logic [9:0] first_code, code_predicted;
+    integer     count_predicted;
+    logic       flag_predicted;
+    case_name = $sformatf("large then small, %.2f then %.2f pF", first_pf, second_pf);
+    @(negedge clk);
+    set_inputs(first_pf, 0);
+    due = results_checked + 1;
+    #100 start = 1'b1;
+    wait_results(due);
+    first_code = code;
+    check(first_code >= 10'd900, $sformatf("first result %0d, expected above 900", first_code));
+
+    #100 set_inputs(second_pf, 0);
+    start = 1'b0;
+    predict(code_predicted, count_predicted, flag_predicted);
+    @(posedge latch) #1;
+    check(dac === MID_CODE, $sformatf("second conversion tries %0d first, after a result of %0d", dac, first_code));
+    wait_results(due + 1);
+    // noise can move a flag by a few bits, so the noisy run takes 16 codes either side
+    if (noiseless) expect_result(code_predicted, count_predicted, flag_predicted);
+    else check(code <= code_predicted + 10'd16 && code + 10'd16 >= code_predicted,
+               $sformatf("second result %0d, the model alone gives %0d", code, code_predicted));
+  endtask
+
   task automatic random_conversions(input integer count);
     real    difference;
     integer trim_value, width;
@@ -511,6 +540,8 @@ module logic_tb;
     drop_reset(12, 1'b0, 0.2);
 
     back_to_back(4);
+    large_then_small(1.0, 0.21);
+    large_then_small(0.95, -0.4);
 
     random_conversions(RANDOM_CONVERSIONS);
 

@@ -40,5 +40,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
 
+# The outputs drive 10 fF at 1 MHz, so the ports need no buffers of their own.
+export DONT_BUFFER_PORTS = 1
+
 # filler only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

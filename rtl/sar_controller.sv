@@ -3,10 +3,12 @@
 // A start taken while idle runs one conversion of 13 bit cycles: two to sample, ten trial bits
 // and one to hand over the result, when done rises and stays high until the next start is taken.
 // When the detector flags a decision, the trial code stands as the result and neither the DAC
-// nor the comparator moves again, but done still comes at cycle 12. The state clock is gated off
-// while idle, and the result registers are clocked once a conversion. The decision count is not
-// stored: a flagged result's lowest set bit is the bit that was being tried, so the count follows
-// from code and mts.
+// nor the comparator moves again, but done still comes at cycle 12. One clock gate at the clk pin
+// stops everything while idle, and behind it only the cycle count is clocked on every cycle. The
+// sequence flags, each pair of trial bits and the result registers have gates of their own and
+// are clocked only on the edges where they can change. The decision count is not stored: a
+// flagged result's lowest set bit is the bit that was being tried, so the count follows from code
+// and mts.
 
 module sar_controller (
   input  logic       clk,
@@ -34,10 +36,17 @@ module sar_controller (
   logic       strobe;
   logic       stopped;
   logic [9:0] trial;
+  logic [4:0] code_high;
+  logic [4:0] code_low;
   logic       valid;
 
   logic       state_clk;
-  logic       result_clk;
+  logic       sequence_clk;
+  logic [1:0] result_clk;
+  logic [4:0] trial_clk;
+  logic       sequence_enable;
+  logic [9:0] trial_reach;
+  logic [4:0] trial_enable;
   logic       start_taken;
   logic       deciding;
   logic       finishing;
@@ -46,18 +55,48 @@ module sar_controller (
   logic       stopped_next;
 
   // Clock gates
+  // The state gate is the only cell on the free-running clock. Every other gate follows the
+  // state clock, so that its latch does not toggle while idle.
   sar_clock_gate state_gate (
     .clk      (clk),
     .enable   (busy | start),
     .gated_clk(state_clk)
   );
 
-  // The result gate follows the state clock, so that its latch does not toggle while idle.
-  sar_clock_gate result_gate (
+  // The flags move when a start is taken, in the first two cycles, at a flag and at the end.
+  assign sequence_enable = start_taken | (busy & ((cycle < 4'd2) | finishing)) | (stopped_next & ~stopped);
+
+  sar_clock_gate sequence_gate (
     .clk      (state_clk),
-    .enable   (finishing),
-    .gated_clk(result_clk)
+    .enable   (sequence_enable),
+    .gated_clk(sequence_clk)
   );
+
+  // A trial bit is set when the bit above it is decided, may be cleared when it is decided
+  // itself, and returns to mid code at the edge that ends the conversion. Without that last
+  // edge the next conversion would start from the last result. Each gate serves two bits.
+  assign trial_reach = {10{deciding & ~stopped}} & (pointer | (pointer >> 1));
+
+  for (genvar pair = 0; pair < 5; pair++) begin : trial_gates
+    assign trial_enable[pair] = finishing | (|trial_reach[2*pair+1 -: 2]);
+
+    sar_clock_gate gate (
+      .clk      (state_clk),
+      .enable   (trial_enable[pair]),
+      .gated_clk(trial_clk[pair])
+    );
+  end
+
+  // The result registers are split over two gates of six, so that neither gated clock needs a
+  // buffer tree. A tree would clock them well after the trial bits, whose return to mid code at
+  // the same edge would then need hold buffers on every path.
+  for (genvar half = 0; half < 2; half++) begin : result_gates
+    sar_clock_gate gate (
+      .clk      (state_clk),
+      .enable   (finishing),
+      .gated_clk(result_clk[half])
+    );
+  end
 
   // Search step
   // decision and meta are sampled on the rising edge that ends the latch pulse. They are still
@@ -80,30 +119,42 @@ module sar_controller (
     end
   end
 
-  // Sequence and search registers
+  // Cycle count
   always_ff @(posedge state_clk or negedge rst_n) begin
+    if (!rst_n)           cycle <= 4'd0;
+    else if (start_taken) cycle <= 4'd0;
+    else if (busy)        cycle <= cycle + 4'd1;
+  end
+
+  // Sequence flags
+  always_ff @(posedge sequence_clk or negedge rst_n) begin
     if (!rst_n) begin
       busy     <= 1'b0;
-      cycle    <= 4'd0;
       released <= 1'b0;
       strobe   <= 1'b0;
       stopped  <= 1'b0;
-      trial    <= MID_CODE;
-      done     <= 1'b0;
     end else if (start_taken) begin
       busy    <= 1'b1;
-      cycle   <= 4'd0;
       stopped <= 1'b0;
-      done    <= 1'b0;
     end else if (busy) begin
       busy     <= ~finishing;
-      cycle    <= cycle + 4'd1;
       released <= (cycle < LAST_CYCLE);
       strobe   <= (cycle >= 4'd1) && (cycle < LAST_CYCLE) && !stopped_next;
       stopped  <= stopped_next;
-      trial    <= finishing ? MID_CODE : trial_next;
-      done     <= finishing;
     end
+  end
+
+  // Trial register
+  for (genvar pair = 0; pair < 5; pair++) begin : trial_pairs
+    logic [1:0] bits;
+
+    always_ff @(posedge trial_clk[pair] or negedge rst_n) begin
+      if (!rst_n)         bits <= MID_CODE[2*pair+1 -: 2];
+      else if (finishing) bits <= MID_CODE[2*pair+1 -: 2];
+      else                bits <= trial_next[2*pair+1 -: 2];
+    end
+
+    assign trial[2*pair+1 -: 2] = bits;
   end
 
   // Excitation edge
@@ -115,17 +166,31 @@ module sar_controller (
   end
 
   // Result registers
-  always_ff @(posedge result_clk or negedge rst_n) begin
+  always_ff @(posedge result_clk[1] or negedge rst_n) begin
     if (!rst_n) begin
-      code  <= 10'd0;
-      mts   <= 1'b0;
-      valid <= 1'b0;
+      code_high <= 5'd0;
+      mts       <= 1'b0;
     end else begin
-      code  <= trial_next;
-      mts   <= stopped_next;
-      valid <= 1'b1;
+      code_high <= trial_next[9:5];
+      mts       <= stopped_next;
     end
   end
+
+  always_ff @(posedge result_clk[0] or negedge rst_n) begin
+    if (!rst_n) begin
+      code_low <= 5'd0;
+      valid    <= 1'b0;
+    end else begin
+      code_low <= trial_next[4:0];
+      valid    <= 1'b1;
+    end
+  end
+
+  assign code = {code_high, code_low};
+
+  // done is high from the end of a conversion until the next start is taken, which is exactly
+  // while a result is held and the controller is not busy.
+  assign done = valid & ~busy;
 
   // Decision count
   always_comb begin
@@ -138,20 +203,30 @@ module sar_controller (
 
   // Outputs
   // strobe only changes just after a rising edge, when the inverted clock already holds latch
-  // low, so latch cannot glitch as long as clk reaches this gate before the strobe register.
+  // low, so latch cannot glitch as long as the state clock reaches this gate before the strobe
+  // register. While the gate is shut the state clock rests low and strobe is low.
   assign reset  = ~released;
   assign excite = released & excite_armed;
-  assign latch  = strobe & ~clk;
+  assign latch  = strobe & ~state_clk;
   assign dac    = trial;
 
 endmodule
 
+// Latch-based clock gate. Synthesis takes the kit's integrated gate, which the platform leaves out
+// of its own mapping, so that the latch and the AND are one cell with its gating checks inside.
 module sar_clock_gate (
   input  logic clk,
   input  logic enable,
   output logic gated_clk
 );
 
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 integrated (
+    .CLK (clk),
+    .GATE(enable),
+    .GCLK(gated_clk)
+  );
+`else
   logic enable_latched;
 
   always_latch begin
@@ -159,5 +234,6 @@ module sar_clock_gate (
   end
 
   assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
