@@ -28,14 +28,12 @@ set_output_delay {*}$outside -max 200 [get_ports {code[*] decisions[*] done mts}
 set_output_delay {*}$outside -min 0 [get_ports {code[*] decisions[*] done mts}]
 
 # Analog core
-# The core has no clock of its own. It follows latch, which is the state clock inverted in one
-# gate, a sink of the same tree as the registers. latch rises at the falling edge, and the
-# comparator and the detector settle within 100 ns of it, counted from clk at the pin. Both
-# outputs hold until latch falls after the capturing edge, and latch falls one gate and the port
-# wire after the state clock reaches the registers, so the hold budget counts from the registers'
-# mean clock arrival.
+# The core has no clock of its own. It follows latch, which is the state clock inverted one gate
+# after the state gate at the pin, so these ports count from clk at the pin. latch rises at the
+# falling edge, and the comparator and the detector settle within 100 ns of it. Both outputs hold
+# until latch falls after the capturing edge, which is never before clk rises at the pin.
 set_input_delay -clock clk -max 600 [get_ports {decision meta}]
-set_input_delay {*}$outside -min 0 [get_ports {decision meta}]
+set_input_delay -clock clk -min 0 [get_ports {decision meta}]
 
 # The DAC, reset and excite are taken by the core when latch rises, and we leave 300 ns of the
 # half cycle before it to the DAC and the sense nodes. latch itself is timed as clock-as-data.
@@ -47,11 +45,11 @@ set_output_delay -clock clk -clock_fall -min 0 [get_ports {reset excite latch da
 # enable come with its Liberty, so they need no constraint here.
 
 # Latch gate
-# latch is strobe & ~state_clk in one cell, which OpenSTA does not take for a clock gate. strobe may
-# only move while clk is high there, or latch glitches, so a data check holds the clock's rise at
-# the gate ahead of strobe. The gate is the one cell ahead of the port's buffers with a clock on
-# one input and none on the other. With ideal clocks the check only sees the uncertainty, so it
-# is set once the tree is built.
+# latch is strobe & ~state_clk in one cell, which OpenSTA does not take for a clock gate. strobe
+# may only move while the state clock is high there, or latch glitches, so a data check holds the
+# clock's rise at the gate ahead of strobe. The gate is the one cell in the fanin of latch with a
+# clock on one input and none on the other. With ideal clocks the check only sees the
+# uncertainty, so it is set once the tree is built.
 proc latch_gate {} {
   foreach cell [get_fanin -to [get_ports latch] -only_cells -flat] {
     set clocked {}

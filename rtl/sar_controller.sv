@@ -4,11 +4,11 @@
 // and one to hand over the result, when done rises and stays high until the next start is taken.
 // When the detector flags a decision, the trial code stands as the result and neither the DAC
 // nor the comparator moves again, but done still comes at cycle 12. One clock gate at the clk pin
-// stops everything while idle, and behind it only the cycle count is clocked on every cycle. The
-// sequence flags, each pair of trial bits and the result registers have gates of their own and
-// are clocked only on the edges where they can change. The decision count is not stored: a
-// flagged result's lowest set bit is the bit that was being tried, so the count follows from code
-// and mts.
+// stops everything while idle, and behind it only the cycle count and the excitation edge are
+// clocked on every cycle. The sequence flags, the trial bits in pairs and the result registers
+// are clocked through gates of their own, only on the edges where they can change. The decision
+// count is not stored: a flagged result's lowest set bit is the bit that was being tried, so the
+// count follows from code and mts.
 
 module sar_controller (
   input  logic       clk,
@@ -42,9 +42,11 @@ module sar_controller (
 
   logic       state_clk;
   logic       sequence_clk;
+  logic       search_clk;
   logic [1:0] result_clk;
   logic [4:0] trial_clk;
   logic       sequence_enable;
+  logic       search_enable;
   logic [9:0] trial_reach;
   logic [4:0] trial_enable;
   logic       start_taken;
@@ -55,8 +57,8 @@ module sar_controller (
   logic       stopped_next;
 
   // Clock gates
-  // The state gate is the only cell on the free-running clock. Every other gate follows the
-  // state clock, so that its latch does not toggle while idle.
+  // The state gate is the only cell on the free-running clock. Every other gate is behind it,
+  // so that no gate latch toggles while idle.
   sar_clock_gate state_gate (
     .clk      (clk),
     .enable   (busy | start),
@@ -72,27 +74,38 @@ module sar_controller (
     .gated_clk(sequence_clk)
   );
 
+  // The trial gates follow a search gate, which runs from the first decision to the end of the
+  // conversion or to a flag.
+  assign search_enable = (deciding & ~stopped) | finishing;
+
+  sar_clock_gate search_gate (
+    .clk      (state_clk),
+    .enable   (search_enable),
+    .gated_clk(search_clk)
+  );
+
   // A trial bit is set when the bit above it is decided, may be cleared when it is decided
   // itself, and returns to mid code at the edge that ends the conversion. Without that last
   // edge the next conversion would start from the last result. Each gate serves two bits.
-  assign trial_reach = {10{deciding & ~stopped}} & (pointer | (pointer >> 1));
+  assign trial_reach = pointer | (pointer >> 1);
 
   for (genvar pair = 0; pair < 5; pair++) begin : trial_gates
     assign trial_enable[pair] = finishing | (|trial_reach[2*pair+1 -: 2]);
 
     sar_clock_gate gate (
-      .clk      (state_clk),
+      .clk      (search_clk),
       .enable   (trial_enable[pair]),
       .gated_clk(trial_clk[pair])
     );
   end
 
-  // The result registers are split over two gates of six, so that neither gated clock needs a
-  // buffer tree. A tree would clock them well after the trial bits, whose return to mid code at
-  // the same edge would then need hold buffers on every path.
+  // The result registers take the sequence clock, which runs at the end of every conversion.
+  // They are split over two gates of six, so that each gate drives its registers without a
+  // buffer tree, like the trial gates, and both sides of the paths from the trial bits to the
+  // results are clocked through the same number of gates.
   for (genvar half = 0; half < 2; half++) begin : result_gates
     sar_clock_gate gate (
-      .clk      (state_clk),
+      .clk      (sequence_clk),
       .enable   (finishing),
       .gated_clk(result_clk[half])
     );
