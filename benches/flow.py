@@ -12,12 +12,17 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import controller_netlist  # noqa: E402
+
 FLOW = ROOT / "flow"
 BUILD = ROOT / "build" / "flow"
 
 DESIGN = "sar_controller"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
+# power at each Liberty corner of the kit, the typical one first (it gives controller_power_uw)
+POWER_CORNERS = ("typ", "slow", "fast")
 NUM_CORES = 2
 
 # what the stand-in comparator of flow/activity_tb.sv must give, so we know the netlist converted
@@ -98,8 +103,8 @@ def worst_slacks(by_corner):
             min(hold for _, hold in by_corner.values()))
 
 
-def total_power_w(text, source):
-    """Total of OpenSTA's report_power, once every pin has its activity from the VCD."""
+def power_parts_w(text, source):
+    """Total and leakage of OpenSTA's report_power, once every pin has its activity from the VCD."""
     annotated = re.search(r"^\s*vcd\s+(\d+)\s*$", text, re.M)
     missing = re.search(r"^\s*unannotated\s+(\d+)\s*$", text, re.M)
     if not annotated or not missing:
@@ -110,9 +115,16 @@ def total_power_w(text, source):
     if len(totals) != 1:
         raise FlowError(f"{source} has no single power total")
     try:
-        return float(totals[0].split()[3])
+        internal, switching, leakage, total = map(float, totals[0].split())
     except ValueError as error:
         raise FlowError(f"{source}: {error}") from error
+    if not math.isclose(internal + switching + leakage, total, rel_tol=1e-4, abs_tol=1e-12):
+        raise FlowError(f"{source}: the parts of the power total do not add up")
+    return total, leakage
+
+
+def total_power_w(text, source):
+    return power_parts_w(text, source)[0]
 
 
 # Steps
@@ -214,11 +226,25 @@ def main():
         raise FlowError(f"the routed netlist converted to {got}, not {EXPECTED_RESULT}")
     read.append(activity / "simulation.log")
 
-    report = BUILD / "power" / "power.rpt"
-    text = openroad(FLOW / "power.tcl", report, LIBERTY=" ".join(platform["TYP_LIB_FILES"]),
-                    VCD=activity / "activity.vcd", **design)
-    power_uw = total_power_w(text, report) * 1e6
-    read.append(report)
+    power = {}
+    for corner in POWER_CORNERS:
+        report = BUILD / "power" / f"power_{corner}.rpt"
+        text = openroad(FLOW / "power.tcl", report, LIBERTY=" ".join(platform[f"{corner.upper()}_LIB_FILES"]),
+                        VCD=activity / "activity.vcd", **design)
+        power[corner] = power_parts_w(text, report)
+        read.append(report)
+
+    # The transistor bench simulates a committed copy of the routed netlist, which must be the
+    # one this flow routed.
+    library = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    try:
+        routed = controller_netlist.netlist_text(results, library)
+    except (controller_netlist.NetlistError, OSError) as error:
+        raise FlowError(f"no transistor netlist from the routed design: {error}") from error
+    fresh = BUILD / controller_netlist.NETLIST.name
+    fresh.write_text(routed)
+    read.append(fresh)
+    committed = controller_netlist.NETLIST.read_text() if controller_netlist.NETLIST.is_file() else ""
 
     if os.environ.get("SIGNOFF_DIR"):
         kept = Path(os.environ["SIGNOFF_DIR"]) / "flow"
@@ -229,11 +255,17 @@ def main():
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
-    print(f"controller_power_uw = {power_uw:.4f}")
+    print(f"controller_power_uw = {power['typ'][0] * 1e6:.4f}")
     for corner, (corner_setup, corner_hold) in slacks.items():
         print(f"setup_slack_{corner}_ns = {corner_setup:.4f}")
         print(f"hold_slack_{corner}_ns = {corner_hold:.4f}")
+    for corner, (total, leakage) in power.items():
+        print(f"controller_power_{corner}_uw = {total * 1e6:.4f}")
+        print(f"controller_leakage_{corner}_nw = {leakage * 1e9:.3f}")
     print(f"flow: {time.monotonic() - started:.0f} s wall", file=sys.stderr)
+    if routed != committed:
+        raise FlowError(f"{controller_netlist.NETLIST.relative_to(ROOT)} is not the routed netlist; "
+                        f"python3 scripts/controller_netlist.py writes it from {results.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-# Routed controller at the typical corner, with the activity of one conversion period
+# Routed controller at one Liberty corner, with the activity of one conversion period
 
 foreach liberty $::env(LIBERTY) {
   read_liberty $liberty

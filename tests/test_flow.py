@@ -137,8 +137,15 @@ def test_power_total_is_read():
     assert flow.total_power_w(POWER_REPORT, "power.rpt") == pytest.approx(6.707464e-07)
 
 
+def test_power_leakage_is_read():
+    total, leakage = flow.power_parts_w(POWER_REPORT, "power.rpt")
+    assert total == pytest.approx(6.707464e-07)
+    assert leakage == pytest.approx(5.125110e-08)
+
+
 @pytest.mark.parametrize("garbled", [
     POWER_REPORT.replace("unannotated     0", "unannotated    12"),
+    POWER_REPORT.replace("5.125110e-08 6.707464e-07", "5.125110e-09 6.707464e-07"),
     POWER_REPORT.replace("vcd           945\n", ""),
     POWER_REPORT.replace("6.707464e-07", "6.707464e-0x"),
     POWER_REPORT.replace("Total   ", "Summe   "),
