@@ -27,13 +27,13 @@ CONVERSION = (START_EDGE_US - PERIOD_US / 2, START_EDGE_US - PERIOD_US / 2 + CON
 READ_US = CONVERSION[1] + 0.25
 STOP_US = CONVERSION[1] + 0.5
 
-FAILURE = re.compile(r"(?m)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I)
+FAILURE = re.compile(r"(?m)^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                     r"no such vector", re.I)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 
 OUTPUTS = (["reset", "excite", "latch"] + [f"dac{index}" for index in range(9, -1, -1)]
            + [f"code{index}" for index in range(9, -1, -1)] + ["done"]
            + [f"decisions{index}" for index in range(3, -1, -1)] + ["mts"])
-
 
 # levels read once the conversion has ended
 READ = ["dvdd", "done", "mts"] + [f"code{index}" for index in range(10)] + [f"decisions{index}" for index in range(4)]
@@ -70,8 +70,8 @@ def deck(header, library):
     loads = "\n".join(f"Cload_{name} {name} 0 {OUTPUT_LOAD_FF}f" for name in OUTPUTS)
     return f"""noowattcapsar controller on standard-cell transistors
 {header}
-* The charge integrals and logic levels read here need no tighter tolerance than ngspice's own
-* default, which takes a third of the time of the project's 1e-4.
+* The charge integrals and logic levels read here do not need the project's reltol of 1e-4, so
+* the bench runs at ngspice's default, which keeps a corner near 3.5 CPU-minutes.
 .option reltol=1e-3
 .include {library}
 .include {NETLIST}
@@ -111,7 +111,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "controller_cells")
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    library = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+               / "sg13g2_stdcell.spice")
     for path in (library, NETLIST):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
@@ -152,11 +153,13 @@ def main():
     running_w = -found["running_charge"] * vdd / ((RUNNING[1] - RUNNING[0]) * 1e-6)
     held_w = -found["held_charge"] * vdd / ((HELD[1] - HELD[0]) * 1e-6)
     conversion_j = -found["conversion_charge"] * vdd
-    period_w = (conversion_j + running_w * (SAMPLE_PERIOD_US - CONVERSION_CYCLES * PERIOD_US) * 1e-6) / (SAMPLE_PERIOD_US * 1e-6)
+    idle_s = (SAMPLE_PERIOD_US - CONVERSION_CYCLES * PERIOD_US) * 1e-6
+    period_w = (conversion_j + running_w * idle_s) / (SAMPLE_PERIOD_US * 1e-6)
     print(f"idle_running_nw = {running_w * 1e9:.3f}")
     print(f"idle_held_nw = {held_w * 1e9:.3f}")
     print(f"conversion_energy_pj = {conversion_j * 1e12:.3f}")
     print(f"period_power_nw = {period_w * 1e9:.3f}")
+
 
 if __name__ == "__main__":
     try:
