@@ -6,6 +6,10 @@ export DESIGN_NAME = sar_controller
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/sar_controller.sv
+
+# At 1 MHz every path has time to spare, so synthesis maps for area, which leaves fewer cells to
+# leak and to toggle.
+export ABC_AREA = 1
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # The cts stage erases SDC_FILE, so post_cts.tcl finds the SDC under this name.

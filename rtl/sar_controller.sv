@@ -4,11 +4,11 @@
 // and one to hand over the result, when done rises and stays high until the next start is taken.
 // When the detector flags a decision, the trial code stands as the result and neither the DAC
 // nor the comparator moves again, but done still comes at cycle 12. One clock gate at the clk pin
-// stops everything while idle, and behind it only the cycle count and the excitation edge are
-// clocked on every cycle. The sequence flags, the trial bits in pairs and the result registers
-// are clocked through gates of their own, only on the edges where they can change. The decision
-// count is not stored: a flagged result's lowest set bit is the bit that was being tried, so the
-// count follows from code and mts.
+// stops everything while idle, and behind it only the lowest bit of the cycle count is clocked on
+// every cycle. The upper count bits, the sequence flags, the trial bits in pairs and the result
+// registers are clocked through gates of their own, only on the edges where they can change. The
+// decision count is not stored: a flagged result's lowest set bit is the bit that was being tried,
+// so the count follows from code and mts.
 
 module sar_controller (
   input  logic       clk,
@@ -31,6 +31,8 @@ module sar_controller (
 
   logic       busy;
   logic [3:0] cycle;
+  logic       cycle_low;
+  logic [2:0] cycle_high;
   logic       released;
   logic       excite_armed;
   logic       strobe;
@@ -43,10 +45,12 @@ module sar_controller (
   logic       state_clk;
   logic       sequence_clk;
   logic       search_clk;
+  logic       count_clk;
   logic [1:0] result_clk;
   logic [4:0] trial_clk;
   logic       sequence_enable;
   logic       search_enable;
+  logic       count_enable;
   logic [9:0] trial_reach;
   logic [4:0] trial_enable;
   logic       start_taken;
@@ -133,11 +137,29 @@ module sar_controller (
   end
 
   // Cycle count
+  // Bit 0 counts on the state clock. The bits above it only move on a carry or when a start is
+  // taken, so they have a gate of their own.
+  assign count_enable = start_taken | (busy & cycle_low);
+
+  sar_clock_gate count_gate (
+    .clk      (state_clk),
+    .enable   (count_enable),
+    .gated_clk(count_clk)
+  );
+
   always_ff @(posedge state_clk or negedge rst_n) begin
-    if (!rst_n)           cycle <= 4'd0;
-    else if (start_taken) cycle <= 4'd0;
-    else if (busy)        cycle <= cycle + 4'd1;
+    if (!rst_n)           cycle_low <= 1'b0;
+    else if (start_taken) cycle_low <= 1'b0;
+    else if (busy)        cycle_low <= ~cycle_low;
   end
+
+  always_ff @(posedge count_clk or negedge rst_n) begin
+    if (!rst_n)           cycle_high <= 3'd0;
+    else if (start_taken) cycle_high <= 3'd0;
+    else if (busy)        cycle_high <= cycle_high + 3'd1;
+  end
+
+  assign cycle = {cycle_high, cycle_low};
 
   // Sequence flags
   always_ff @(posedge sequence_clk or negedge rst_n) begin
@@ -172,8 +194,9 @@ module sar_controller (
 
   // Excitation edge
   // The excitation must move half a cycle after reset opens, so it is armed on the falling
-  // edge and cleared through released on the rising edge that ends the conversion.
-  always_ff @(negedge state_clk or negedge rst_n) begin
+  // edge and cleared through released on the rising edge that ends the conversion. The
+  // sequence clock has a falling edge after every rising edge where released moves.
+  always_ff @(negedge sequence_clk or negedge rst_n) begin
     if (!rst_n) excite_armed <= 1'b0;
     else        excite_armed <= released;
   end
