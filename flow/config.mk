@@ -6,11 +6,11 @@ export DESIGN_NAME = sar_controller
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/sar_controller.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # At 1 MHz every path has time to spare, so synthesis maps for area, which leaves fewer cells to
 # leak and to toggle.
 export ABC_AREA = 1
-export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # The cts stage erases SDC_FILE, so post_cts.tcl finds the SDC under this name.
 export CONTROLLER_SDC = $(FLOW_DIR)/constraint.sdc
@@ -29,11 +29,9 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # clock tree
 # Liberty's fanout limit of 8 applies to the tree as well, hence clusters of 8 and a buffer at
 # least every 100 um from the root. -no_insertion_delay stops the tree builder from balancing the
-# free-running part of the tree (the gate latches, the gates and the latch output gate) against
-# the gated registers with delay buffers. Those would toggle at 1 MHz all the time, and they
-# delay clk at the latch output gate until it races the strobe register.
-# The smallest buffers are enough at 1 MHz, and the free-running part of the tree toggles every
-# cycle, where a large buffer's internal power dominates the controller's budget.
+# clock gates against the registers behind them with delay buffers, which would toggle on every
+# edge of their gates. Only the state gate sits on the free-running clock, and post_cts.tcl removes the trees
+# under the gates that can drive their sinks alone. The smallest buffers are enough at 1 MHz.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
   -distance_between_buffers 100 -no_insertion_delay -dont_use_dummy_load \
   -buf_list "sg13g2_buf_1 sg13g2_buf_2" -root_buf sg13g2_buf_1
