@@ -28,10 +28,10 @@ set_output_delay {*}$outside -max 200 [get_ports {code[*] decisions[*] done mts}
 set_output_delay {*}$outside -min 0 [get_ports {code[*] decisions[*] done mts}]
 
 # Analog core
-# The core has no clock of its own. It follows latch, which is clk inverted one gate after the
-# pin, so these ports count from clk at the pin. latch rises at the falling edge, and the
-# comparator and the detector settle within 100 ns of it. Both outputs hold until latch falls
-# after the capturing edge, which is never before clk rises at the pin.
+# The core has no clock of its own. It follows latch, which is the state clock inverted one gate
+# after the state gate at the pin, so these ports count from clk at the pin. latch rises at the
+# falling edge, and the comparator and the detector settle within 100 ns of it. Both outputs hold
+# until latch falls after the capturing edge, which is never before clk rises at the pin.
 set_input_delay -clock clk -max 600 [get_ports {decision meta}]
 set_input_delay -clock clk -min 0 [get_ports {decision meta}]
 
@@ -41,16 +41,15 @@ set_output_delay -clock clk -clock_fall -max 300 [get_ports {reset excite latch 
 set_output_delay -clock clk -clock_fall -min 0 [get_ports {reset excite latch dac[*]}]
 
 # Clock gates
-# Synthesis maps each gate to a dllrq latch and an AND (a NAND and inverters for the state
-# gate), not to the kit's ICG cell, which the platform does not use. OpenSTA infers the gating
-# checks on the AND and the NAND by itself, so they need no constraint here.
+# Each gate is the kit's integrated cell (sg13g2_lgcp_1), whose setup and hold checks on the
+# enable come with its Liberty, so they need no constraint here.
 
 # Latch gate
-# latch is strobe & ~clk in one cell, which OpenSTA does not take for a clock gate. strobe may
-# only move while clk is high there, or latch glitches, so a data check holds the clock's rise at
-# the gate ahead of strobe. The gate is the one cell ahead of the port's buffers with a clock on
-# one input and none on the other. With ideal clocks the check only sees the uncertainty, so it
-# is set once the tree is built.
+# latch is strobe & ~state_clk in one cell, which OpenSTA does not take for a clock gate. strobe
+# may only move while the state clock is high there, or latch glitches, so a data check holds the
+# clock's rise at the gate ahead of strobe. The gate is the one cell in the fanin of latch with a
+# clock on one input and none on the other. With ideal clocks the check only sees the
+# uncertainty, so it is set once the tree is built.
 proc latch_gate {} {
   foreach cell [get_fanin -to [get_ports latch] -only_cells -flat] {
     set clocked {}
