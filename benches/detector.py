@@ -2,8 +2,11 @@
 """Detector window bench: trip point and both flag boundaries of the core on the sense-node network."""
 
 import copy
+import itertools
+import math
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,15 +17,9 @@ from meas import netlist, search  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SENSOR = ROOT / "benches" / "sensor.inc"
 
-# sensor difference bracket for the trip point, and the flag search span beside it
-TRIP_SPAN = 40e-15
-TRIP_ITERATIONS = 12
-FLAG_SPAN_LSB = 1.5
-FLAG_ITERATIONS = 6
-
 # One frame: reset opens at 300 ns, excite at 400 ns, one latch pulse from 500 to 560 ns at code
 # 512, then code 513 from 560 ns so that the same run measures the LSB at the comparator. Only the
-# two runs at the ends of the trip bracket need the LSB, so the others stop at 557 ns.
+# run that measures the LSB goes on to 720 ns.
 DECK = """\
 detector window, one latch pulse at code 512
 .include {header}
@@ -65,17 +62,19 @@ Cmeta meta 0 5f
 Vstep step 0 pwl({steps})
 Rstep step 0 1k
 
-.save v(sense_p) v(sense_n) v(decision) v(meta) v(xcore.regen)
+.save {saved}
 .control
 * uic with a power-up ramp, because the operating point of the whole network does not always
 * converge. The sense and LSB nodes start at avss, where reset holds them.
 tran 5n {stop} 0 {max_step} uic
+let vdiff = v(sense_p) - v(sense_n)
 meas tran sense_p_code512 find v(sense_p) at=495n
 meas tran sense_n_code512 find v(sense_n) at=495n
-{lsb_measures}
+meas tran vdiff_code512 find vdiff at=495n
 meas tran decision_level find v(decision) at=555n
 meas tran meta_level find v(meta) at=555n
 meas tran regen_time when v(xcore.regen)={half_supply} rise=1 from=500n
+{measures}
 .endc
 .end
 """
@@ -85,6 +84,47 @@ DECISION = (500.0, 540.0)
 COARSE_STEP = 0.5
 FINE_STEP = 0.01
 FINE_WINDOW = (-0.3, 2.0)
+
+# Latch output difference read at these times after regen. While it is small it grows in
+# proportion to the input's distance from the trip point, so a line through two runs points at it.
+GROWTH_NS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
+GROWTH_LINEAR = 0.25
+
+# final brackets, in LSB
+TRIP_RESOLUTION = 0.008
+FLAG_RESOLUTION = 0.02
+# Before the fine runs: the growth at regen and the sense-node difference, each for one F of
+# sensor difference at the typical corner, and the step to take when the first run is too far
+# off for the growth to point anywhere
+GROWTH_SLOPE_GUESS = 1.7e13
+GAIN_GUESS = 2.16e11
+TRIP_STEP = 4e-15
+# Until runs have measured them: flag boundaries (LSB from the trip point), the comparator's
+# regeneration time constant, and how much later than the replica ready may come and still be
+# flagged (both s, from the typical corner)
+FLAG_GUESS = 0.3
+TAU_GUESS = 1e-10
+RACE_GUESS = 2e-11
+FLAG_RANGE = (0.02, 1.5)
+RUN_LIMIT = 10
+
+LOW_INPUTS = ["dac8", "dac7", "dac6", "dac5", "dac4", "dac3", "dac2", "dac1",
+              "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+# A few inputs stop with 'timestep too small' as the latch resolves. Such a run is repeated once
+# with a shorter maximum step, which has always been enough.
+MAX_STEPS = ["5n", "1n"]
+
+NAMES = ["sense_p_code512", "sense_n_code512", "vdiff_code512", "decision_level", "meta_level", "regen_time"]
+LSB_NAMES = ["sense_p_code513", "sense_n_code513", "vdiff_code513"]
+LSB_MEASURES = """\
+meas tran sense_p_code513 find v(sense_p) at=710n
+meas tran sense_n_code513 find v(sense_n) at=710n
+meas tran vdiff_code513 find vdiff at=710n"""
+# ready never rises when drop clears a flagged latch first
+RACE_MEASURES = """\
+meas tran ready_time when v(xcore.ready)={half_supply} rise=1 from=500n
+meas tran delay_time when v(xcore.xdetector.delay)={half_supply} rise=1 from=500n"""
+RACE_NAMES = ["ready_time", "delay_time"]
 
 
 def breakpoints(regen_ns=None):
@@ -98,28 +138,20 @@ def breakpoints(regen_ns=None):
     return " ".join(f"{time:.3f}n {index % 2}" for index, time in enumerate(sorted(times)))
 
 
-LOW_INPUTS = ["dac8", "dac7", "dac6", "dac5", "dac4", "dac3", "dac2", "dac1",
-              "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
-# A few inputs stop with 'timestep too small' as the latch resolves. Such a run is repeated once
-# with a shorter maximum step, which has always been enough.
-MAX_STEPS = ["5n", "1n"]
-
-NAMES = ["sense_p_code512", "sense_n_code512", "decision_level", "meta_level", "regen_time"]
-LSB_NAMES = ["sense_p_code513", "sense_n_code513"]
-LSB_MEASURES = """\
-meas tran sense_p_code513 find v(sense_p) at=710n
-meas tran sense_n_code513 find v(sense_n) at=710n"""
-
-
 class Bench:
     def __init__(self):
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.core = netlist.core_definition(Path(self.netlist).read_text(), (ROOT / "spice" / "cdc_core.sp").read_text())
+        self.netlist_text = Path(self.netlist).read_text()
+        self.core = netlist.core_definition(self.netlist_text, (ROOT / "spice" / "cdc_core.sp").read_text())
         self.results = {}
         self.regen_ns = None
+        self.numbers = itertools.count(1)
+        # every run with regen known, shared by the branches so that each search sees the others' runs
+        self.timed = []
+        self.lock = threading.Lock()
 
     def branch(self, folder):
         """A copy that runs in folder, with this bench's regen time and results so far, for a search beside it."""
@@ -141,34 +173,63 @@ class Bench:
             drop, drop_net = "* drop joined to meta", "meta"
         else:
             drop, drop_net = "Vdrop drop_src 0 0\nRdrop drop_src drop 1k", "drop"
-        name = f"run{len(self.results) + 1:03d}"
+        name = f"run{next(self.numbers):03d}"
+        half_supply = f"{self.vdd / 2:.4f}"
 
-        decks = [(max_step, DECK.format(header=self.header, netlist=self.netlist, core=self.core, sensor=SENSOR,
-                                         dsens=f"{dsens:.6e}", low_inputs=low, drop=drop, drop_net=drop_net,
-                                         max_step=max_step, steps=breakpoints(self.regen_ns),
-                                         half_supply=f"{self.vdd / 2:.4f}", stop="720n" if lsb else "557n",
-                                         lsb_measures=LSB_MEASURES if lsb else ""))
-                 for max_step in MAX_STEPS]
-        found = search.simulate(self.folder, name, decks, NAMES + (LSB_NAMES if lsb else []))
-        found["vdiff_code512"] = found["sense_p_code512"] - found["sense_n_code512"]
-        if lsb:
-            found["vdiff_code513"] = found["sense_p_code513"] - found["sense_n_code513"]
-        if self.regen_ns is None:
+        fine = self.regen_ns is not None
+        saved = ("v(sense_p) v(sense_n) v(decision) v(meta) v(xcore.regen)"
+                 " v(xcore.xcomparator.out_p) v(xcore.xcomparator.out_n)")
+        measures = [LSB_MEASURES] if lsb else []
+        names, optional = NAMES + (LSB_NAMES if lsb else []), []
+        if fine:
+            saved += " v(xcore.ready) v(xcore.xdetector.delay)"
+            measures.append(RACE_MEASURES.format(half_supply=half_supply))
+            optional += RACE_NAMES
+        # The first run reads the growth after the regen time it has just measured.
+        for index, after in enumerate(GROWTH_NS):
+            if fine:
+                at = f"{self.regen_ns + after:.3f}n"
+            else:
+                measures.append(f"let growth_at_{index} = regen_time + {after}e-9")
+                at = f"$&growth_at_{index}"
+            measures.append(f"meas tran out_p_{index} find v(xcore.xcomparator.out_p) at={at}\n"
+                            f"meas tran out_n_{index} find v(xcore.xcomparator.out_n) at={at}")
+            names += [f"out_p_{index}", f"out_n_{index}"]
+        stop = "720n" if lsb else "557n"
+
+        decks = [(max_step, netlist.probe(DECK.format(
+            header=self.header, netlist=self.netlist, core=self.core, sensor=SENSOR, dsens=f"{dsens:.6e}",
+            low_inputs=low, drop=drop, drop_net=drop_net, max_step=max_step, steps=breakpoints(self.regen_ns),
+            saved=saved, half_supply=half_supply, stop=stop, measures="\n".join(measures)), self.netlist_text))
+            for max_step in MAX_STEPS]
+        found = search.simulate(self.folder, name, decks, names, optional)
+        found["dsens"] = dsens
+        found["drop_joined"] = drop_joined
+        found["fine"] = fine
+        found["high"] = found["decision_level"] > self.vdd / 2
+        found["flag"] = found["meta_level"] > self.vdd / 2
+        found["growth"] = [found[f"out_p_{index}"] - found[f"out_n_{index}"] for index in range(len(GROWTH_NS))]
+        if not fine:
             self.regen_ns = found["regen_time"] * 1e9
             if not DECISION[0] < self.regen_ns < DECISION[1]:
                 raise search.SearchError(f"regen at {self.regen_ns:.2f} ns is outside {DECISION} ns")
+        else:
+            if "ready_time" in found and "delay_time" in found:
+                found["race"] = found["ready_time"] - found["delay_time"]
+            with self.lock:
+                self.timed.append(found)
         return found
 
     def decides_high(self, dsens):
-        return self.run(dsens, drop_joined=False)["decision_level"] > self.vdd / 2
+        return self.run(dsens, drop_joined=False)["high"]
 
     def flags(self, dsens):
-        return self.run(dsens, drop_joined=True)["meta_level"] > self.vdd / 2
+        return self.run(dsens, drop_joined=True)["flag"]
 
 
 def flag_boundaries(bench, trip, low, high, iterations):
-    """Flag boundaries below and above the trip point: the run at the trip point, which both searches
-    start from, then the two sides side by side in folders of their own."""
+    """Flag boundaries below and above the trip point by bisection: the run at the trip point, which
+    both searches start from, then the two sides side by side in folders of their own."""
     bench.flags(trip)
 
     def side(name, start, end):
@@ -180,34 +241,165 @@ def flag_boundaries(bench, trip, low, high, iterations):
         return below.result(), above.result()
 
 
+def input_gain(runs):
+    """Sense-node difference for each F of sensor difference (V/F), a straight line through every run."""
+    points = {run["dsens"]: run["vdiff_code512"] for run in runs}
+    if len(points) < 2:
+        raise search.SearchError("the input gain needs runs at two sensor differences")
+    mean_x = sum(points) / len(points)
+    mean_y = sum(points.values()) / len(points)
+    spread = sum((x - mean_x) ** 2 for x in points)
+    gain = sum((x - mean_x) * (y - mean_y) for x, y in points.items()) / spread
+    if not gain > 0:
+        raise search.SearchError(f"input gain {gain} V/F is not positive")
+    return gain
+
+
+def trip_guess(runs):
+    """Trip point (F of sensor difference) from the latch growth of the two runs nearest to it.
+
+    Runs without the fine breakpoints count only until two runs with them exist, and then only
+    the earliest growth is used, since the coarse steps make it a few percent off.
+    """
+    runs = [run for run in runs if not run["drop_joined"]]
+    fine = [run for run in runs if run["fine"]]
+    if len(fine) >= 2:
+        runs = fine
+    if not runs:
+        return 0.0
+    nearest = sorted(runs, key=lambda run: abs(run["growth"][0]))
+    first = nearest[0]
+    second = next((run for run in nearest[1:] if run["dsens"] != first["dsens"]), None)
+    if second is None:
+        if abs(first["growth"][0]) < GROWTH_LINEAR:
+            return first["dsens"] - first["growth"][0] / GROWTH_SLOPE_GUESS
+        return first["dsens"] + (-TRIP_STEP if first["growth"][0] > 0 else TRIP_STEP)
+
+    linear = [index for index in range(len(GROWTH_NS))
+              if abs(first["growth"][index]) < GROWTH_LINEAR and abs(second["growth"][index]) < GROWTH_LINEAR]
+    index = linear[-1] if linear and first["fine"] and second["fine"] else 0
+    rise = second["growth"][index] - first["growth"][index]
+    if rise == 0:
+        return (first["dsens"] + second["dsens"]) / 2
+    return first["dsens"] - first["growth"][index] * (second["dsens"] - first["dsens"]) / rise
+
+
+def flag_guess(runs, trip, lsb_farads, sign):
+    """Distance of one flag boundary from the trip point (LSB), from the race of ready against the replica.
+
+    Near the trip point the comparator takes longer by tau for every factor of e closer, and a
+    decision is flagged when ready comes later than the replica by more than the arbiter's own
+    threshold. The threshold lies between the latest unflagged race and the earliest flagged one,
+    on either side. Runs within a thousandth of an LSB of the trip point are left out, because
+    their distance is no better known than the trip point.
+    """
+    raced = [(abs(run["dsens"] - trip) / lsb_farads, (run["dsens"] - trip) * sign > 0, run["race"], run["flag"])
+             for run in runs if "race" in run and abs(run["dsens"] - trip) >= 1e-3 * lsb_farads]
+    if not raced:
+        return FLAG_GUESS
+
+    # arbiter threshold, as assumed until runs on both sides of it bound it
+    lower = max((race for _, _, race, flag in raced if not flag), default=-math.inf)
+    upper = min((race for _, _, race, flag in raced if flag), default=math.inf)
+    if lower < upper:
+        inset = 0.1 * (upper - lower) if math.isfinite(upper - lower) else 0.1 * TAU_GUESS
+        threshold = min(max(RACE_GUESS, lower + inset), upper - inset)
+    else:
+        threshold = (lower + upper) / 2
+
+    # time constant from the two runs on one side whose races are nearest the threshold
+    def line(points):
+        points = sorted(points, key=lambda point: abs(point[1] - threshold))
+        for other in points[1:]:
+            spread = math.log(other[0]) - math.log(points[0][0])
+            if abs(spread) > 0.02 and other[1] != points[0][1]:
+                slope = (other[1] - points[0][1]) / spread
+                if slope < 0:
+                    return slope
+        return None
+
+    here = [(distance, race) for distance, same, race, _ in raced if same]
+    there = [(distance, race) for distance, same, race, _ in raced if not same]
+    if not here:
+        return FLAG_GUESS
+    slope = line(here) or line(there) or -TAU_GUESS
+    distance, race = min(here, key=lambda point: abs(point[1] - threshold))
+    found = distance * math.exp((threshold - race) / slope)
+    return min(max(found, FLAG_RANGE[0]), FLAG_RANGE[1])
+
+
+def window(bench):
+    """Trip point and both flag boundaries: a dict of the trip point and the boundaries (F of sensor
+    difference), the LSB (V at the comparator and F of sensor difference) and the final brackets."""
+
+    # regen time for the fine breakpoints and the LSB at the comparator, from a run without them,
+    # whose growth also points at the trip point
+    start = bench.simulate(0.0, drop_joined=False, lsb=True)
+    lsb_volts = start["vdiff_code512"] - start["vdiff_code513"]
+    if lsb_volts <= 0:
+        raise search.SearchError(f"LSB {lsb_volts} V is not positive")
+
+    # The first two fine runs go where the flag boundaries are expected, so that the races there
+    # steer the flag searches, and their growth points at the trip point.
+    estimate = trip_guess([start])
+    spread = FLAG_GUESS * lsb_volts / GAIN_GUESS
+    trip_runs = [bench.run(estimate + spread, drop_joined=False), bench.run(estimate - spread, drop_joined=False)]
+
+    # trip point with drop held low, so that a flagged decision still resolves. The input gain
+    # comes from every run so far, and again from every run at the end, when the flag runs have
+    # widened the span.
+    lsb_farads = lsb_volts / input_gain(trip_runs + [start])
+
+    def decides_high(dsens):
+        run = bench.run(dsens, drop_joined=False)
+        trip_runs.append(run)
+        return run["high"]
+
+    known = {run["dsens"]: run["high"] for run in trip_runs}
+    low, high = search.close_in(decides_high, lambda: trip_guess(trip_runs), TRIP_RESOLUTION * lsb_farads,
+                                RUN_LIMIT, known)
+    trip = min(max(trip_guess(trip_runs), low), high)
+    trip_bracket = high - low
+
+    # flag boundaries with drop joined to meta, as in the converter, both sides at once
+    def side(name, sign):
+        branch = bench.branch(bench.folder / name)
+
+        def clear(distance):
+            return not branch.flags(trip + sign * distance * lsb_farads)
+
+        low, high = search.close_in(clear, lambda: flag_guess(bench.timed, trip, lsb_farads, sign),
+                                    FLAG_RESOLUTION, RUN_LIMIT)
+        return trip + sign * (low + high) / 2 * lsb_farads, (high - low) * lsb_farads
+
+    with ThreadPoolExecutor(2) as pool:
+        below = pool.submit(side, "flag_below", -1)
+        above = pool.submit(side, "flag_above", 1)
+        (below, below_bracket), (above, above_bracket) = below.result(), above.result()
+
+    return {"trip": trip, "below": below, "above": above, "lsb_volts": lsb_volts,
+            "lsb_farads": lsb_volts / input_gain(list(bench.timed) + [start]),
+            "trip_bracket": trip_bracket, "flag_bracket": max(below_bracket, above_bracket)}
+
+
 def main():
     bench = Bench()
+    found = window(bench)
+    lsb = found["lsb_farads"]
+    below = (found["trip"] - found["below"]) / lsb
+    above = (found["above"] - found["trip"]) / lsb
 
-    # LSB at the comparator and input gain, from the ends of the trip bracket
-    low_end = bench.run(-TRIP_SPAN, drop_joined=False, lsb=True)
-    high_end = bench.run(TRIP_SPAN, drop_joined=False, lsb=True)
-    lsb_volts = (low_end["vdiff_code512"] - low_end["vdiff_code513"]
-                 + high_end["vdiff_code512"] - high_end["vdiff_code513"]) / 2
-    volts_per_farad = (high_end["vdiff_code512"] - low_end["vdiff_code512"]) / (2 * TRIP_SPAN)
-    if lsb_volts <= 0 or volts_per_farad <= 0:
-        raise search.SearchError(f"LSB {lsb_volts} V or input gain {volts_per_farad} V/F is not positive")
-    lsb_farads = lsb_volts / volts_per_farad
-
-    # trip point with drop held low, so that a flagged decision still resolves
-    trip = search.bisect(bench.decides_high, -TRIP_SPAN, TRIP_SPAN, TRIP_ITERATIONS)
-
-    # flag boundaries with drop joined to meta, as in the converter
-    span = FLAG_SPAN_LSB * lsb_farads
-    below, above = flag_boundaries(bench, trip, trip - span, trip + span, FLAG_ITERATIONS)
-    below_lsb = (below - trip) / lsb_farads
-    above_lsb = (above - trip) / lsb_farads
-
-    print(f"lsb_uv = {lsb_volts * 1e6:.4f}")
-    print(f"trip_lsb = {trip / lsb_farads:.4f}")
-    print(f"flag_below_lsb = {below_lsb:.4f}")
-    print(f"flag_above_lsb = {above_lsb:.4f}")
-    print(f"window_min_lsb = {min(-below_lsb, above_lsb):.4f}")
-    print(f"window_max_lsb = {max(-below_lsb, above_lsb):.4f}")
+    print(f"lsb_uv = {found['lsb_volts'] * 1e6:.4f}")
+    print(f"trip_lsb = {found['trip'] / lsb:.4f}")
+    print(f"flag_below_lsb = {-below:.4f}")
+    print(f"flag_above_lsb = {above:.4f}")
+    print(f"window_below_lsb = {below:.4f}")
+    print(f"window_above_lsb = {above:.4f}")
+    print(f"window_min_lsb = {min(below, above):.4f}")
+    print(f"window_max_lsb = {max(below, above):.4f}")
+    print(f"trip_bracket_lsb = {found['trip_bracket'] / lsb:.4f}")
+    print(f"flag_bracket_lsb = {found['flag_bracket'] / lsb:.4f}")
+    print(f"transients = {len(list(bench.folder.rglob('run*.log')))}")
 
 
 if __name__ == "__main__":

@@ -25,10 +25,11 @@ def probe(deck, netlist):
     """The deck with its probes of the core's inner nets named as in the netlist.
 
     An extracted netlist is flat, so the net n of the core's instance x1 is x1_n there. The benches
-    reach the comparator's inner nets only, written xcore.xcomparator.n.
+    reach the comparator's and the detector's inner nets only, written xcore.xcomparator.n and
+    xcore.xdetector.n.
     """
     if is_drawn(netlist):
-        return deck.replace("xcore.xcomparator.", "xcore.xcomparator_")
+        return deck.replace("xcore.xcomparator.", "xcore.xcomparator_").replace("xcore.xdetector.", "xcore.xdetector_")
     return deck
 
 

@@ -1,4 +1,4 @@
-"""Bisection for a step in a simulated outcome, and the figures that ngspice prints."""
+"""Searches for a step in a simulated outcome, and the figures that ngspice prints."""
 
 import math
 import re
@@ -34,15 +34,61 @@ def bisect(outcome, low, high, iterations):
     return (low + high) / 2
 
 
+def close_in(above, guess, resolution, limit, known=None):
+    """A bracket no wider than resolution around the step of above(x), False below it and True above.
+
+    guess() estimates the step from the outcomes so far, and known holds outcomes already found.
+    Each new point is the estimate, kept at least 0.9 resolution inside the bracket, so that one
+    more point closes the bracket whenever the estimate is that good. When two points in a row
+    had to be moved that way, the estimate is not to be trusted: the next point halves a closed
+    bracket, or doubles the step out of an open one. Returns the bracket (low, high).
+    """
+    outcomes = dict(known or {})
+    margin = 0.9 * resolution
+    moved = 0
+    for _ in range(limit):
+        below = [x for x, high in outcomes.items() if not high]
+        over = [x for x, high in outcomes.items() if high]
+        low = max(below) if below else None
+        high = min(over) if over else None
+        if low is not None and high is not None:
+            if low > high:
+                raise SearchError(f"the outcome is not monotonic: False at {low:.4g}, True at {high:.4g}")
+            if high - low <= resolution:
+                return low, high
+
+        estimate = guess()
+        if not math.isfinite(estimate):
+            raise SearchError("the search estimate is not a number")
+        step = margin * 2 ** max(moved - 1, 0)
+        if low is not None and high is not None:
+            point = min(max(estimate, low + margin), high - margin)
+            if high - low < 2 * margin or moved >= 2:
+                point = (low + high) / 2
+        elif low is not None:
+            point = max(estimate, low + step)
+        elif high is not None:
+            point = min(estimate, high - step)
+        else:
+            point = estimate
+        moved = moved + 1 if point != estimate else 0
+        if point in outcomes:
+            point += -margin if outcomes[point] else margin
+        outcomes[point] = bool(above(point))
+    raise SearchError(f"no bracket of {resolution:.3g} after {limit} points")
+
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.MULTILINE)
 
 
-def figures(text, names):
+def figures(text, names, optional=()):
     """The named figures from ngspice output, each printed as 'name = number'.
 
     A missing name, a name printed twice with different values, or a value that is not a finite
-    number fails, since ngspice keeps an old value or prints garbage when a measure fails.
+    number fails, since ngspice keeps an old value or prints garbage when a measure fails. Names in
+    optional may be missing, for measures that fail by design (an edge that never comes).
     """
+    names = list(names) + list(optional)
     found = {}
     for match in _FIGURE.finditer(text):
         name, value = match.group(1).lower(), match.group(2)
@@ -58,13 +104,13 @@ def figures(text, names):
             raise SearchError(f"{name} is printed twice, as {found[name]} and {number}")
         found[name] = number
 
-    missing = [name for name in names if name not in found]
+    missing = [name for name in names if name not in found and name not in optional]
     if missing:
         raise SearchError("missing from the simulator output: " + ", ".join(missing))
     return found
 
 
-def simulate(folder, name, decks, names):
+def simulate(folder, name, decks, names, optional=()):
     """Run decks, a list of (maximum step, deck text), in folder and read the named figures.
 
     The first deck runs as name; the next one runs, as name_stepSTEP, only when the one before stopped
@@ -87,4 +133,4 @@ def simulate(folder, name, decks, names):
     for marker in ("Error", "simulation(s) aborted"):
         if marker in output:
             raise SearchError(f"ngspice reports '{marker}' in {run}")
-    return figures(result.stdout, names)
+    return figures(result.stdout, names, optional)

@@ -80,3 +80,42 @@ def test_simulate_fails_on_a_broken_deck(tmp_path):
     broken = PRINTING_DECK.replace("R1 a 0 1k", "R1 a 0 nonsense_value")
     with pytest.raises(search.SearchError):
         search.simulate(tmp_path, "run001", [("5n", broken)], ["level"])
+
+
+def test_close_in_needs_two_points_when_the_estimate_is_good():
+    calls = []
+
+    def above(x):
+        calls.append(x)
+        return x > 0.3712
+
+    low, high = search.close_in(above, lambda: 0.37, 0.01, 10)
+    assert low < 0.3712 < high
+    assert high - low <= 0.01
+    assert len(calls) == 2
+
+
+def test_close_in_starts_from_known_outcomes_and_survives_a_poor_estimate():
+    calls = []
+
+    def above(x):
+        calls.append(x)
+        return x > 0.61
+
+    low, high = search.close_in(above, lambda: 0.0, 0.01, 20, known={0.0: False, 1.0: True})
+    assert low < 0.61 < high
+    assert high - low <= 0.01
+    assert 0.0 not in calls and 1.0 not in calls
+    assert len(calls) <= 12
+
+
+def test_close_in_steps_out_of_an_open_bracket():
+    low, high = search.close_in(lambda x: x > 0.9, lambda: 0.0, 0.01, 20, known={0.0: False})
+    assert low < 0.9 < high and high - low <= 0.01
+
+
+def test_close_in_fails_within_its_limit_and_on_a_step_that_is_not_monotonic():
+    with pytest.raises(search.SearchError, match="no bracket"):
+        search.close_in(lambda x: x > 0.5, lambda: 0.0, 1e-6, 3, known={0.0: False, 1.0: True})
+    with pytest.raises(search.SearchError, match="not monotonic"):
+        search.close_in(lambda x: x > 0.5, lambda: 0.2, 0.01, 5, known={0.0: True, 1.0: False})
