@@ -89,6 +89,7 @@ FINE_WINDOW = (-0.3, 2.0)
 # proportion to the input's distance from the trip point, so a line through two runs points at it.
 GROWTH_NS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 GROWTH_LINEAR = 0.25
+GROWTH_SMALL = 0.15
 
 # final brackets, in LSB
 TRIP_RESOLUTION = 0.008
@@ -276,7 +277,7 @@ def trip_guess(runs):
         return first["dsens"] + (-TRIP_STEP if first["growth"][0] > 0 else TRIP_STEP)
 
     linear = [index for index in range(len(GROWTH_NS))
-              if abs(first["growth"][index]) < GROWTH_LINEAR and abs(second["growth"][index]) < GROWTH_LINEAR]
+              if abs(first["growth"][index]) < GROWTH_SMALL and abs(second["growth"][index]) < GROWTH_SMALL]
     index = linear[-1] if linear and first["fine"] and second["fine"] else 0
     rise = second["growth"][index] - first["growth"][index]
     if rise == 0:
@@ -298,11 +299,11 @@ def flag_guess(runs, trip, lsb_farads, sign):
     if not raced:
         return FLAG_GUESS
 
-    # arbiter threshold, as assumed until runs on both sides of it bound it
+    # arbiter threshold, as assumed until runs on both sides of it bound it more closely
     lower = max((race for _, _, race, flag in raced if not flag), default=-math.inf)
     upper = min((race for _, _, race, flag in raced if flag), default=math.inf)
-    if lower < upper:
-        inset = 0.1 * (upper - lower) if math.isfinite(upper - lower) else 0.1 * TAU_GUESS
+    if lower < upper and upper - lower > RACE_GUESS:
+        inset = 0.1 * RACE_GUESS
         threshold = min(max(RACE_GUESS, lower + inset), upper - inset)
     else:
         threshold = (lower + upper) / 2
