@@ -89,7 +89,8 @@ FINE_WINDOW = (-0.3, 2.0)
 # proportion to the input's distance from the trip point, so a line through two runs points at it.
 GROWTH_NS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 GROWTH_LINEAR = 0.25
-GROWTH_SMALL = 0.15
+GROWTH_TARGET = 0.1
+GROWTH_SATURATED = 0.5
 
 # final brackets, in LSB
 TRIP_RESOLUTION = 0.008
@@ -260,7 +261,7 @@ def trip_guess(runs):
     """Trip point (F of sensor difference) from the latch growth of the two runs nearest to it.
 
     Runs without the fine breakpoints count only until two runs with them exist, and then only
-    the earliest growth is used, since the coarse steps make it a few percent off.
+    the growth at regen is used, since the coarse steps make the later growth a few percent off.
     """
     runs = [run for run in runs if not run["drop_joined"]]
     fine = [run for run in runs if run["fine"]]
@@ -276,9 +277,15 @@ def trip_guess(runs):
             return first["dsens"] - first["growth"][0] / GROWTH_SLOPE_GUESS
         return first["dsens"] + (-TRIP_STEP if first["growth"][0] > 0 else TRIP_STEP)
 
-    linear = [index for index in range(len(GROWTH_NS))
-              if abs(first["growth"][index]) < GROWTH_SMALL and abs(second["growth"][index]) < GROWTH_SMALL]
-    index = linear[-1] if linear and first["fine"] and second["fine"] else 0
+    # At regen the growth still holds the hand-off's own offset, and once large it saturates, so the
+    # time is taken at which the larger of the two is nearest GROWTH_TARGET.
+    index = 0
+    if first["fine"] and second["fine"]:
+        sizes = {index: max(abs(first["growth"][index]), abs(second["growth"][index]))
+                 for index in range(1, len(GROWTH_NS))}
+        sizes = {index: size for index, size in sizes.items() if 0 < size < GROWTH_SATURATED}
+        if sizes:
+            index = min(sizes, key=lambda index: abs(math.log(sizes[index] / GROWTH_TARGET)))
     rise = second["growth"][index] - first["growth"][index]
     if rise == 0:
         return (first["dsens"] + second["dsens"]) / 2
@@ -362,7 +369,9 @@ def window(bench):
     trip = min(max(trip_guess(trip_runs), low), high)
     trip_bracket = high - low
 
-    # flag boundaries with drop joined to meta, as in the converter, both sides at once
+    # flag boundaries with drop joined to meta, as in the converter. The sides run one after the
+    # other, so that the second search starts from the races of the first and the bench never
+    # keeps more than one ngspice process busy.
     def side(name, sign):
         branch = bench.branch(bench.folder / name)
 
@@ -373,11 +382,8 @@ def window(bench):
                                     FLAG_RESOLUTION, RUN_LIMIT)
         return trip + sign * (low + high) / 2 * lsb_farads, (high - low) * lsb_farads
 
-    with ThreadPoolExecutor(2) as pool:
-        below = pool.submit(side, "flag_below", -1)
-        above = pool.submit(side, "flag_above", 1)
-        (below, below_bracket), (above, above_bracket) = below.result(), above.result()
-
+    below, below_bracket = side("flag_below", -1)
+    above, above_bracket = side("flag_above", 1)
     return {"trip": trip, "below": below, "above": above, "lsb_volts": lsb_volts,
             "lsb_farads": lsb_volts / input_gain(list(bench.timed) + [start]),
             "trip_bracket": trip_bracket, "flag_bracket": max(below_bracket, above_bracket)}
