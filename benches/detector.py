@@ -86,7 +86,8 @@ FINE_STEP = 0.01
 FINE_WINDOW = (-0.3, 2.0)
 
 # Latch output difference read at these times after regen. While it is small it grows in
-# proportion to the input's distance from the trip point, so a line through two runs points at it.
+# proportion to the input's distance from the trip point, so a line through two runs points at
+# it. A single run points at it only while its difference at regen is below GROWTH_LINEAR (V).
 GROWTH_NS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 GROWTH_LINEAR = 0.25
 GROWTH_TARGET = 0.1
@@ -101,9 +102,9 @@ FLAG_RESOLUTION = 0.02
 GROWTH_SLOPE_GUESS = 1.7e13
 GAIN_GUESS = 2.16e11
 TRIP_STEP = 4e-15
-# Until runs have measured them: flag boundaries (LSB from the trip point), the comparator's
-# regeneration time constant, and how much later than the replica ready may come and still be
-# flagged (both s, from the typical corner)
+# Until runs have measured them, from the typical corner: the flag boundaries (LSB from the trip
+# point), the comparator's regeneration time constant (s) and how much later than the replica
+# ready may come and still be flagged (s)
 FLAG_GUESS = 0.3
 TAU_GUESS = 1e-10
 RACE_GUESS = 2e-11
