@@ -90,7 +90,6 @@ FINE_WINDOW = (-0.3, 2.0)
 # it. A single run points at it only while its difference at regen is below GROWTH_LINEAR (V).
 GROWTH_NS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 GROWTH_LINEAR = 0.25
-GROWTH_TARGET = 0.1
 GROWTH_SATURATED = 0.5
 
 # final brackets, in LSB
@@ -261,8 +260,10 @@ def input_gain(runs):
 def trip_guess(runs):
     """Trip point (F of sensor difference) from the latch growth of the two runs nearest to it.
 
-    Runs without the fine breakpoints count only until two runs with them exist, and then only
-    the growth at regen is used, since the coarse steps make the later growth a few percent off.
+    Early on, the growth still holds the hand-off's offset and the latch's own mismatch, so only a
+    time at which each run's growth already has the sign of its decision counts, and of those the
+    latest before either saturates. The two runs are the ends of the tightest bracket, or the two
+    nearest its open side. The coarse first run counts only until two fine runs exist.
     """
     runs = [run for run in runs if not run["drop_joined"]]
     fine = [run for run in runs if run["fine"]]
@@ -270,28 +271,38 @@ def trip_guess(runs):
         runs = fine
     if not runs:
         return 0.0
-    nearest = sorted(runs, key=lambda run: abs(run["growth"][0]))
-    first = nearest[0]
-    second = next((run for run in nearest[1:] if run["dsens"] != first["dsens"]), None)
-    if second is None:
+    if len(runs) == 1:
+        first = runs[0]
         if abs(first["growth"][0]) < GROWTH_LINEAR:
             return first["dsens"] - first["growth"][0] / GROWTH_SLOPE_GUESS
         return first["dsens"] + (-TRIP_STEP if first["growth"][0] > 0 else TRIP_STEP)
 
-    # At regen the growth still holds the hand-off's own offset, and once large it saturates, so the
-    # time is taken at which the larger of the two is nearest GROWTH_TARGET.
-    index = 0
-    if first["fine"] and second["fine"]:
-        sizes = {index: max(abs(first["growth"][index]), abs(second["growth"][index]))
-                 for index in range(1, len(GROWTH_NS))}
-        sizes = {index: size for index, size in sizes.items() if 0 < size < GROWTH_SATURATED}
-        if sizes:
-            index = min(sizes, key=lambda index: abs(math.log(sizes[index] / GROWTH_TARGET)))
-    rise = second["growth"][index] - first["growth"][index]
-    if rise == 0:
-        return (first["dsens"] + second["dsens"]) / 2
-    return first["dsens"] - first["growth"][index] * (second["dsens"] - first["dsens"]) / rise
+    below = sorted((run for run in runs if not run["high"]), key=lambda run: run["dsens"])
+    above = sorted((run for run in runs if run["high"]), key=lambda run: run["dsens"])
+    pairs = [(below[-1:], above[:1]), (above[:1], above[1:2]), (below[-1:], below[-2:-1])]
 
+    def agrees(run, index):
+        return (run["growth"][index] > 0) == run["high"]
+
+    # A far end of the bracket may saturate before the near one has the sign of its decision;
+    # the two runs nearest on one side then extrapolate.
+    for first, second in ([pair[0][0], pair[1][0]] for pair in pairs if pair[0] and pair[1]):
+        if not (first["fine"] and second["fine"]):
+            rise = second["growth"][0] - first["growth"][0]
+            if rise != 0 and (second["dsens"] - first["dsens"]) / rise > 0:
+                return first["dsens"] - first["growth"][0] * (second["dsens"] - first["dsens"]) / rise
+            continue
+        usable = [index for index in range(len(GROWTH_NS))
+                  if agrees(first, index) and agrees(second, index)
+                  and max(abs(first["growth"][index]), abs(second["growth"][index])) < GROWTH_SATURATED]
+        for index in reversed(usable):
+            rise = second["growth"][index] - first["growth"][index]
+            if rise != 0 and (second["dsens"] - first["dsens"]) / rise > 0:
+                return first["dsens"] - first["growth"][index] * (second["dsens"] - first["dsens"]) / rise
+    if below and above:
+        return (below[-1]["dsens"] + above[0]["dsens"]) / 2
+    nearest = below[-1] if below else above[0]
+    return nearest["dsens"] + (-TRIP_STEP if nearest["high"] else TRIP_STEP)
 
 def flag_guess(runs, trip, lsb_farads, sign):
     """Distance of one flag boundary from the trip point (LSB), from the race of ready against the replica.
