@@ -58,9 +58,9 @@ crossings-convert: cosim core
 # The four runs go side by side, the converter on every core and the three smaller ones on one to
 # three more, so that the detector's mismatch samples and crossings start at once and the smaller
 # runs fill the cores that the converter's longest benches leave idle. A detector sample keeps one
-# ngspice process busy for about 2 minutes, so the 20 samples of the mismatch run (tt and crossing
-# b) take about 15 minutes on three. Each run's report is printed whole once all have ended, and any
-# run that fails fails the target.
+# ngspice process busy for 3 to 4 minutes on a busy machine, so the 20 samples of the mismatch run
+# (tt and crossing b) take about 25 minutes on three cores and about 19 on four. Each run's report
+# is printed whole once all have ended, and any run that fails fails the target.
 RUNS := build/runs
 SIGNOFF_RUNS := cdc_core noowattcapsar_crossings noowattcapsar_mismatch noowattcapsar
 test: cosim core
@@ -72,7 +72,7 @@ test: cosim core
 	{ signoff run -j 1 signoff/cdc_core.toml > $(RUNS)/cdc_core.log 2>&1; echo $$? > $(RUNS)/cdc_core.status; } & \
 	{ signoff run -j 3 signoff/noowattcapsar_crossings.toml > $(RUNS)/noowattcapsar_crossings.log 2>&1; \
 	  echo $$? > $(RUNS)/noowattcapsar_crossings.status; } & \
-	{ signoff run -j 3 signoff/noowattcapsar_mismatch.toml > $(RUNS)/noowattcapsar_mismatch.log 2>&1; \
+	{ signoff run -j 4 signoff/noowattcapsar_mismatch.toml > $(RUNS)/noowattcapsar_mismatch.log 2>&1; \
 	  echo $$? > $(RUNS)/noowattcapsar_mismatch.status; } & \
 	{ signoff run $(CONFIG) > $(RUNS)/noowattcapsar.log 2>&1; echo $$? > $(RUNS)/noowattcapsar.status; } & \
 	wait
