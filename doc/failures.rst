@@ -146,6 +146,23 @@ Noise trip runs stopping at ff_hot
    The noise bench's trip runs on the core alone stopped with "timestep too small" near the trip point at a
    5 ns and again at a 1 ns maximum step. They run at 0.2 ns and repeat once at 0.05 ns.
 
+Several decisions in one detector transient
+   To cut the detector bench's CPU, five latch pulses 150 ns apart were run in one transient with the sensor
+   drives stepped between them. The comparator does not forget a decision: after the first pulse ``regen`` came
+   0.27 ns earlier, still 0.24 ns earlier with 640 ns between pulses, and two pulses at the same sense difference
+   (-141.7 uV) decided opposite ways after a high and after a low decision. The latch growth 0.2 ns after
+   ``regen`` differed by about 0.025 LSB at the input. Every run of the search is still a fresh transient of one
+   latch pulse, and the search takes fewer of them instead (see Checks).
+
+Detector runs without fine breakpoints
+   Without the 10 ps breakpoints around ``regen`` the decision at -0.6641 fF flipped, so the trip point moved by
+   more than 0.01 fF. The breakpoints stay.
+
+Trip secant falling back to halving
+   In mismatch sample 1 at tt the latch's offset held the early growth against the final decision, so the first
+   secant on the growth pointed the wrong way and the search fell back to halving. The secant now takes only
+   times at which both runs' growth already has the sign of their decision.
+
 Layout of the core
 ------------------
 
@@ -180,6 +197,35 @@ Controller power above the total budget
    latch toggled every cycle while idle (0.044 uW), and eight flip-flops held a decision count that follows from
    the code. The tree is now built from the smallest buffers, the result gate sits behind the state gate, and
    the count is decoded from ``code`` and ``mts``. The routed controller takes 0.492 uW.
+
+Port buffers and a keyword as an instance name
+   The first try at one clock gate at the pin set ``DONT_BUFFER_PORTS`` to 0, which is the flow's default and
+   buffers every port. It is 1. The same try named the integrated gate's instance ``cell``, a Verilog keyword, so
+   Icarus rejected the file with ``SYNTHESIS`` defined. The instance is ``integrated``.
+
+Trial bits on several gated clocks in Verilator
+   With each trial bit behind a gate of its own, Verilator took the bits of one vector driven on different gated
+   clocks as multiply driven, which is an error, and ``make cosim`` failed. The trial register is kept in pairs,
+   one register a gate, and the result in ``code_high`` and ``code_low``.
+
+Clock buffers under every gate
+   The clock-tree tool put a root buffer and leaf buffers under every gated clock, even for two sinks (24
+   buffers), and their delay then needed hold buffers. ``post_cts.tcl`` removes the tree buffers under each gate
+   that can drive its sinks alone (fanout 8 or less). ``remove_buffers`` cannot take names with brackets, and
+   given no instances it removed all 57 buffers of a test copy, so the instances go to
+   ``rsz::remove_buffers_cmd`` by object.
+
+Hold budget of decision and meta
+   One try counted the hold budget of ``decision`` and ``meta`` from the registers' mean clock arrival, which
+   would have saved about 12 delay gates. How fast the comparator resets after ``latch`` falls is not
+   characterised, so the budget counts from ``clk`` at the pin again. Taking ``code`` from ``trial`` instead of
+   ``trial_next`` was also tried, and raised the hold gates from 28 to 35 and the energy from 26.8 to 27.6 pJ.
+
+Transistor bench of the controller too slow
+   The first bench of the routed netlist on the kit's standard-cell transistors held the step to 1 ns and had not
+   finished at tt after more than 5 CPU-minutes. It now runs with a 100 ns maximum step and reltol 1e-3, and
+   takes about 4 CPU-minutes a corner. trtol, vntol, abstol, the trapezoidal rule and the integration order
+   gained little.
 
 Checks
 ------
