@@ -2,9 +2,8 @@
 """Whole-converter bench: nine sensor values, and 0 pF at both trim ends, converted on transistors.
 
 The eleven conversions are split into JOBS ngspice processes that run side by side, each in its
-own folder. In one process they took about 21 minutes a corner, most of the 30 that a bench may
-take. The rows are gathered into convert.tab in the bench's folder, and meas.convert prints the figures
-from that table.
+own folder. The rows are gathered into convert.tab in the bench's folder, and meas.convert prints the
+figures from that table.
 """
 
 import os
@@ -33,6 +32,7 @@ def main():
         for row in rows:
             out.write(" ".join(f"{row[name]:.10g}" for name in convert.COLUMNS) + "\n")
     convert.main(folder)
+    print(f"retries = {converter.retries(rows)}")
 
 
 if __name__ == "__main__":

@@ -9,11 +9,20 @@
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
+* supply charge meter
+* The analog supply current is integrated on a capacitor by the simulator's own integration, so
+* the charge of a conversion is the change of stored charge at the points it took, whatever their
+* spacing. The meter reads 1 V a pC, and its charge is far below chgtol, so it never limits the step.
+Fmeter 0 charge_meter Vavdd 1e-6
+Cmeter charge_meter 0 1e-18
+
 * sensor pair with pads and series resistance
 .include sensor.inc
 
 * chip-side bit clock, reset and start, each from a driver of about 1 kOhm into its wire
-Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 0.5n 0.5n 0.4995u 1u)
+* The clock stops low after its 14th pulse, once done has risen at 13.5 us. The controller gates
+* its state clock while idle, so later edges move no analog node and would only cost time steps.
+Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 0.5n 0.5n 0.4995u 1u 14)
 Rclk clk_drive clk 1k
 Cclk clk 0 10f
 Vrst rst_drive 0 pwl(0 0 0.25u 0 0.2505u {dvdd})
@@ -47,10 +56,9 @@ Xanalog avdd 0 reset excite latch dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 d
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 drive_p drive_n sense_p sense_n decision meta cdc_analog
 
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.save v(done) v(decisions3) v(decisions2) v(decisions1) v(decisions0) v(mts) i(vavdd)
-.save v(sense_p) v(sense_n) v(latch) v(meta) v(decision)
-.save v(avdd) v(dvdd)
+.save v(done) v(decisions3) v(decisions2) v(decisions1) v(decisions0) v(mts) i(vavdd) v(charge_meter)
 
 * supply levels for the .control section
 .csparam analog_supply = {vdd}
 .csparam digital_supply = {dvdd}
+.csparam charge_scale = 1e-12

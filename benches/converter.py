@@ -1,10 +1,16 @@
 """Conversions of the whole converter on transistors, one list of runs to an ngspice process.
 
-The convert, drift and model benches use it. Each run() writes a deck of its own in its own folder:
-the corner's header, the netlist that signoff supplies, the fixture of benches/converter.inc with its
-includes written in, and benches/conversions.ng, which converts each run in turn and appends a row
-to convert.tab. The call reads that table back and fails on any ngspice error or on rows other than
-the runs asked for.
+The convert, offset, drift and model benches use it. Each run() writes a deck of its own in its own
+folder: the corner's header, the netlist that signoff supplies, the fixture of benches/converter.inc
+with its includes written in, and benches/conversions.ng, which converts each run in turn and appends
+a row to convert.tab. The call reads that table back and fails on any ngspice error or on rows other
+than the runs asked for.
+
+A transient that stops on a numerical failure (timestep too small) leaves its run out of convert.tab
+and lists it in stopped.tab. Those runs alone are converted again in a process of their own, first with
+tighter step control and then with the trapezoidal rule, and each row carries the number of retries
+it needed. A run that still stops after the last retry fails the call. A finished conversion is never
+run again, whatever its code.
 """
 
 import re
@@ -18,46 +24,99 @@ sys.path.insert(0, str(ROOT))
 from meas import convert, netlist, table  # noqa: E402
 
 FAILURE = re.compile(r"(?m)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I)
+NUMERICAL = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+STOPPED_COLUMNS = ("d_pf", "trim", "stopped_s")
+
+# Step settings of the first try and each retry. The first leaves the defaults of conversions.ng.
+SETTINGS = (
+    {},
+    {"max_step": "5n", "xtrtol": 1, "options": "reltol=2e-5"},
+    {"max_step": "5n", "xtrtol": 1, "options": "method=trap"},
+)
 
 
 class ConversionError(RuntimeError):
     pass
 
 
-def deck(title, header, netlist_path, runs):
+def deck(title, header, netlist_path, runs, setting=None):
     """Deck text that converts runs, a list of (sensor difference in pF, trim), in order."""
+    setting = setting or {}
     values = " ".join(f"{value:g}" for value, _ in runs)
     trims = " ".join(f"{trim:g}" for _, trim in runs)
-    return "\n".join([
+    lines = [
         f"noowattcapsar {title}",
         header,
         f".include {netlist_path}",
         netlist.expanded(ROOT / "benches" / "converter.inc", ROOT),
-        ".control",
-        f"set values = ( {values} )",
-        f"set trims = ( {trims} )",
-        f"source {ROOT}/benches/conversions.ng",
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]
+    if "options" in setting:
+        lines.append(f".option {setting['options']}")
+    lines += [".control", f"set values = ( {values} )", f"set trims = ( {trims} )"]
+    lines += [f"set {name} = {setting[name]}" for name in ("max_step", "xtrtol") if name in setting]
+    lines += [f"source {ROOT}/benches/conversions.ng", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def run(folder, title, header, netlist_path, runs):
-    """Rows of convert.tab, one a run in the order given, from one ngspice process in folder."""
+def stopped_runs(folder):
+    """Runs listed in stopped.tab, as (value, trim); none when the file has only its header or is missing."""
+    path = Path(folder) / "stopped.tab"
+    if not path.is_file() or len(path.read_text().split("\n", 1)[-1].split()) == 0:
+        return []
+    return [(row["d_pf"], row["trim"]) for row in table.read(path, STOPPED_COLUMNS)]
+
+
+def attempt(folder, title, header, netlist_path, runs, setting=None):
+    """Finished rows and stopped runs of one ngspice process in folder, each in the order of runs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "convert.sp").write_text(deck(title, header, netlist_path, runs))
+    for name in ("convert.tab", "stopped.tab"):
+        (folder / name).unlink(missing_ok=True)
+    (folder / "convert.sp").write_text(deck(title, header, netlist_path, runs, setting))
     done = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "convert.log").write_text(log)
-    if done.returncode != 0 or FAILURE.search(log):
+
+    # Only a numerical stop that conversions.ng has recorded may pass; any other error fails.
+    stopped = stopped_runs(folder)
+    failures = [match[0] for match in FAILURE.finditer(log)]
+    other = [failure for failure in failures if not NUMERICAL.fullmatch(failure.strip())]
+    if other or (failures and not stopped) or (done.returncode != 0 and not stopped):
         raise ConversionError(f"ngspice failed in {title}, see {folder / 'convert.log'}")
-    rows = table.read(folder / "convert.tab", convert.COLUMNS)
+    if stopped and not failures:
+        raise ConversionError(f"{title} stopped short with no numerical failure in its log, see {folder}")
+
+    rows = table.read(folder / "convert.tab", convert.COLUMNS) if len(stopped) < len(runs) else []
     found = [(row["d_pf"], row["trim"]) for row in rows]
-    if found != [(float(value), float(trim)) for value, trim in runs]:
-        raise ConversionError(f"{title} wrote the runs {found}, not {list(runs)}; see {folder}")
-    return rows
+    asked = [(float(value), float(trim)) for value, trim in runs]
+    if sorted(found + stopped) != sorted(asked) or found != [run for run in asked if run in found]:
+        raise ConversionError(f"{title} wrote the runs {found} and stopped {stopped}, not {asked}; see {folder}")
+    return rows, stopped
+
+
+def run(folder, title, header, netlist_path, runs):
+    """Rows of convert.tab, one a run in the order given, each with its retries; retries go to folder/retryN."""
+    asked = [(float(value), float(trim)) for value, trim in runs]
+    if len(set(asked)) != len(asked):
+        raise ConversionError(f"{title} lists a run twice: {asked}")
+    finished = {}
+    pending = list(runs)
+    for retries, setting in enumerate(SETTINGS):
+        where = Path(folder) if retries == 0 else Path(folder) / f"retry{retries}"
+        label = title if retries == 0 else f"{title}, retry {retries}"
+        rows, stopped = attempt(where, label, header, netlist_path, pending, setting)
+        for row in rows:
+            finished[(row["d_pf"], row["trim"])] = {**row, "retries": retries}
+        pending = [(value, trim) for value, trim in pending if (float(value), float(trim)) in stopped]
+        if not pending:
+            return [finished[key] for key in asked]
+    raise ConversionError(f"{title}: {pending} still stopped on a numerical failure after {len(SETTINGS) - 1} "
+                          f"retries; see {folder}")
+
+
+def retries(rows):
+    """Retries that the conversions of rows needed, all together."""
+    return sum(int(row["retries"]) for row in rows)
 
 
 def run_side_by_side(folder, title, header, netlist_path, runs, jobs):

@@ -42,8 +42,10 @@ def codes(rows):
 def main():
     # one-point trim at 0 pF, starting from trim 0
     trim = 0
+    retries = 0
     for attempt in range(TRIM_PASSES):
         reference = convert_at(REFERENCE_C, [(value, trim) for value in CAPACITANCES_PF], f"reference{attempt}")
+        retries += converter.retries(reference)
         code = codes(reference)[0]
         if abs(code - MID_CODE) <= 1:
             break
@@ -55,13 +57,16 @@ def main():
     with ThreadPoolExecutor(len(OTHER_C)) as pool:
         jobs = [pool.submit(convert_at, temperature, [(value, trim) for value in CAPACITANCES_PF], f"at{temperature}")
                 for temperature in OTHER_C]
-        others = [codes(job.result()) for job in jobs]
+        others = [job.result() for job in jobs]
+    retries += sum(converter.retries(rows) for rows in others)
+    others = [codes(rows) for rows in others]
 
     print("  temp_c  " + "  ".join(f"{value:+.2f}pF" for value in CAPACITANCES_PF))
     for temperature, found in zip((REFERENCE_C, *OTHER_C), (codes(reference), *others)):
         print(f"  {temperature:+6d}  " + "  ".join(f"{found[value]:7.0f}" for value in CAPACITANCES_PF))
     print(f"trim_found = {trim}")
     print(f"drift_lsb = {drift.drift_lsb(codes(reference), others):.6g}")
+    print(f"retries = {retries}")
 
 
 if __name__ == "__main__":

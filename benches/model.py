@@ -326,6 +326,7 @@ def main():
     print(f"trim_shift_low_lsb = {rows[-2][0] - zero}")
     print(f"trim_shift_high_lsb = {rows[-1][0] - zero}")
     print(f"agreement_lsb = {model.agreement(model_codes, transistor_codes)}")
+    print(f"retries = {converter.retries(transistor)}")
 
 
 if __name__ == "__main__":
