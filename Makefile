@@ -55,12 +55,12 @@ crossings-convert: cosim core
 # the project's own tests, the list of what is not met or not built yet, then every sign-off check
 # on each configuration in signoff/
 #
-# The four runs go side by side, the converter on every core and the three smaller ones on one to
+# The five runs go side by side, the converter on every core and the four smaller ones on one to
 # three more, so that the detector's long mismatch samples and crossings start at once and the
 # smaller runs fill the cores that the converter's longest benches leave idle. Each run's report
 # is printed whole once all have ended, and any run that fails fails the target.
 RUNS := build/runs
-SIGNOFF_RUNS := cdc_core noowattcapsar_crossings noowattcapsar_mismatch noowattcapsar
+SIGNOFF_RUNS := cdc_core noowattcapsar_crossings noowattcapsar_mismatch noowattcapsar_low_supply noowattcapsar
 test: cosim core
 	python3 -m pytest -q tests
 	@echo "signoff/pending: not met or not built yet"
@@ -72,6 +72,8 @@ test: cosim core
 	  echo $$? > $(RUNS)/noowattcapsar_crossings.status; } & \
 	{ signoff run -j 5 signoff/noowattcapsar_mismatch.toml > $(RUNS)/noowattcapsar_mismatch.log 2>&1; \
 	  echo $$? > $(RUNS)/noowattcapsar_mismatch.status; } & \
+	{ signoff run -j 1 signoff/noowattcapsar_low_supply.toml > $(RUNS)/noowattcapsar_low_supply.log 2>&1; \
+	  echo $$? > $(RUNS)/noowattcapsar_low_supply.status; } & \
 	{ signoff run $(CONFIG) > $(RUNS)/noowattcapsar.log 2>&1; echo $$? > $(RUNS)/noowattcapsar.status; } & \
 	wait
 	@status=0; for run in $(SIGNOFF_RUNS); do \
