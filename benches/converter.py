@@ -25,6 +25,8 @@ from meas import convert, netlist, table  # noqa: E402
 
 FAILURE = re.compile(r"(?m)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I)
 NUMERICAL = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+# In batch mode ngspice ends with this error when the last analysis of the deck was aborted.
+AFTER_LAST_STOP = re.compile(r"^\s*error: incomplete or empty netlist", re.I)
 STOPPED_COLUMNS = ("d_pf", "trim", "stopped_s")
 
 # Step settings of the first try and each retry. The first leaves the defaults of conversions.ng.
@@ -79,8 +81,11 @@ def attempt(folder, title, header, netlist_path, runs, setting=None):
 
     # Only a numerical stop that conversions.ng has recorded may pass; any other error fails.
     stopped = stopped_runs(folder)
-    failures = [match[0] for match in FAILURE.finditer(log)]
-    other = [failure for failure in failures if not NUMERICAL.fullmatch(failure.strip())]
+    asked = [(float(value), float(trim)) for value, trim in runs]
+    last_stopped = asked[-1] in stopped
+    failures = [line for line in log.splitlines() if FAILURE.search(line)]
+    other = [line for line in failures
+             if not NUMERICAL.search(line) and not (last_stopped and AFTER_LAST_STOP.search(line))]
     if other or (failures and not stopped) or (done.returncode != 0 and not stopped):
         raise ConversionError(f"ngspice failed in {title}, see {folder / 'convert.log'}")
     if stopped and not failures:
@@ -88,7 +93,6 @@ def attempt(folder, title, header, netlist_path, runs, setting=None):
 
     rows = table.read(folder / "convert.tab", convert.COLUMNS) if len(stopped) < len(runs) else []
     found = [(row["d_pf"], row["trim"]) for row in rows]
-    asked = [(float(value), float(trim)) for value, trim in runs]
     if sorted(found + stopped) != sorted(asked) or found != [run for run in asked if run in found]:
         raise ConversionError(f"{title} wrote the runs {found} and stopped {stopped}, not {asked}; see {folder}")
     return rows, stopped

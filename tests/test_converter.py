@@ -113,6 +113,10 @@ for value, trim in zip(values, trims):
         code = {codes}.get(float(value), 512)
         rows.write(value + " " + trim + " " + str(code) + " 1 10 0 -2e-11 -5e-09 1.55e-05 1.2\\n")
 {extra}
+if float(values[-1]) in stops:
+    print("Error: incomplete or empty netlist")
+    print("       or no \\".plot\\", \\".print\\", or \\".fourier\\" lines in batch mode;")
+    print("no simulations run!")
 sys.exit(1 if any(float(value) in stops for value in values) else 0)
 """
 
@@ -166,6 +170,20 @@ def test_another_error_beside_a_stop_fails_without_a_retry(tmp_path, monkeypatch
     with pytest.raises(converter.ConversionError, match="ngspice failed"):
         converter.run(tmp_path / "run", "broken", "* header", "/x/cells.spice", [(-1, 0), (1, 0)])
     assert len(attempts(tmp_path / "run")) == 1
+
+
+def test_a_stop_of_the_last_run_may_end_the_log_with_an_error(tmp_path, monkeypatch):
+    stopping_ngspice(tmp_path, monkeypatch, {"first": [1], "tight": [], "trap": []})
+    rows = converter.run(tmp_path / "run", "last stops", "* header", "/x/cells.spice", [(-1, 0), (1, 0)])
+    assert [row["retries"] for row in rows] == [0, 1]
+    assert "no simulations run" in (tmp_path / "run" / "convert.log").read_text()
+
+
+def test_the_end_error_without_a_stop_of_the_last_run_fails(tmp_path, monkeypatch):
+    stopping_ngspice(tmp_path, monkeypatch, {"first": [-1], "tight": [], "trap": []},
+                     extra='print("Error: incomplete or empty netlist")')
+    with pytest.raises(converter.ConversionError, match="ngspice failed"):
+        converter.run(tmp_path / "run", "early stop", "* header", "/x/cells.spice", [(-1, 0), (1, 0)])
 
 
 def test_a_stop_that_names_no_run_fails(tmp_path, monkeypatch):
