@@ -9,13 +9,6 @@
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
-* supply charge meter
-* The analog supply current is integrated on a capacitor by the simulator's own integration, so
-* the charge of a conversion is the change of stored charge at the points it took, whatever their
-* spacing. The meter reads 1 V a pC, and its charge is far below chgtol, so it never limits the step.
-Fmeter 0 charge_meter Vavdd 1e-6
-Cmeter charge_meter 0 1e-18
-
 * sensor pair with pads and series resistance
 .include sensor.inc
 
@@ -56,9 +49,8 @@ Xanalog avdd 0 reset excite latch dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 d
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 drive_p drive_n sense_p sense_n decision meta cdc_analog
 
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.save v(done) v(decisions3) v(decisions2) v(decisions1) v(decisions0) v(mts) i(vavdd) v(charge_meter)
+.save v(done) v(decisions3) v(decisions2) v(decisions1) v(decisions0) v(mts) i(vavdd)
 
 * supply levels for the .control section
 .csparam analog_supply = {vdd}
 .csparam digital_supply = {dvdd}
-.csparam charge_scale = 1e-12
