@@ -63,7 +63,7 @@ def deck(title, header, netlist_path, runs, setting=None):
 def stopped_runs(folder):
     """Runs listed in stopped.tab, as (value, trim); none when the file has only its header or is missing."""
     path = Path(folder) / "stopped.tab"
-    if not path.is_file() or len(path.read_text().split("\n", 1)[-1].split()) == 0:
+    if not path.is_file() or len([line for line in path.read_text().splitlines() if line.strip()]) < 2:
         return []
     return [(row["d_pf"], row["trim"]) for row in table.read(path, STOPPED_COLUMNS)]
 
