@@ -44,21 +44,26 @@ def main():
     trim = 0
     retries = 0
     for attempt in range(TRIM_PASSES):
-        reference = convert_at(REFERENCE_C, [(value, trim) for value in CAPACITANCES_PF], f"reference{attempt}")
-        retries += converter.retries(reference)
-        code = codes(reference)[0]
+        zero = convert_at(REFERENCE_C, [(0, trim)], f"reference{attempt}")
+        retries += converter.retries(zero)
+        code = codes(zero)[0]
         if abs(code - MID_CODE) <= 1:
             break
         trim = drift.trim_step(code, MID_CODE, trim)
     else:
         raise RuntimeError(f"the trim search ended at code {code:.0f}, not {MID_CODE}")
 
-    # the other temperatures side by side, each in its own ngspice process
-    with ThreadPoolExecutor(len(OTHER_C)) as pool:
+    # the other capacitances at the final trim, and the other temperatures, side by side
+    rest = [value for value in CAPACITANCES_PF if value != 0]
+    with ThreadPoolExecutor(1 + len(OTHER_C)) as pool:
+        final = pool.submit(convert_at, REFERENCE_C, [(value, trim) for value in rest], "reference_rest")
         jobs = [pool.submit(convert_at, temperature, [(value, trim) for value in CAPACITANCES_PF], f"at{temperature}")
                 for temperature in OTHER_C]
+        rest_rows = final.result()
         others = [job.result() for job in jobs]
-    retries += sum(converter.retries(rows) for rows in others)
+    reference = zero + rest_rows
+    retries += converter.retries(rest_rows) + sum(converter.retries(rows) for rows in others)
+    conversions = attempt + 1 + len(rest_rows) + sum(len(rows) for rows in others)
     others = [codes(rows) for rows in others]
 
     print("  temp_c  " + "  ".join(f"{value:+.2f}pF" for value in CAPACITANCES_PF))
@@ -66,6 +71,7 @@ def main():
         print(f"  {temperature:+6d}  " + "  ".join(f"{found[value]:7.0f}" for value in CAPACITANCES_PF))
     print(f"trim_found = {trim}")
     print(f"drift_lsb = {drift.drift_lsb(codes(reference), others):.6g}")
+    print(f"conversions = {conversions}")
     print(f"retries = {retries}")
 
 
