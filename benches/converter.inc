@@ -5,6 +5,10 @@
 .param dsens=0
 .param trim_bit6=0 trim_bit5=0 trim_bit4=0 trim_bit3=0 trim_bit2=0 trim_bit1=0 trim_bit0=0
 
+* A node voltage tolerance of 10 uV, not 1 uV, saves about 2% of the Newton iterations of a conversion
+* and leaves its code, decisions, flag, energy and idle current as they were at -0.5 and -0.25 pF.
+.option vntol=1e-5
+
 * supplies
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}

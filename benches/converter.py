@@ -32,8 +32,8 @@ STOPPED_COLUMNS = ("d_pf", "trim", "stopped_s")
 # Step settings of the first try and each retry. The first leaves the defaults of conversions.ng.
 SETTINGS = (
     {},
-    {"max_step": "5n", "xtrtol": 1, "options": "reltol=2e-5"},
-    {"max_step": "5n", "xtrtol": 1, "options": "method=trap"},
+    {"max_step": "5n", "xtrtol": 1, "options": "reltol=2e-5 vntol=1e-6"},
+    {"max_step": "5n", "xtrtol": 1, "options": "method=trap vntol=1e-6"},
 )
 
 
