@@ -5,6 +5,10 @@
 .param dsens=0
 .param trim_bit6=0 trim_bit5=0 trim_bit4=0 trim_bit3=0 trim_bit2=0 trim_bit1=0 trim_bit0=0
 
+* A node voltage tolerance of 10 uV, not 1 uV, saves about 2% of the Newton iterations of a conversion
+* and leaves its code, decisions, flag, energy and idle current as they were at -0.5 and -0.25 pF.
+.option vntol=1e-5
+
 * supplies
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -13,7 +17,9 @@ Vdvdd dvdd 0 {dvdd}
 .include sensor.inc
 
 * chip-side bit clock, reset and start, each from a driver of about 1 kOhm into its wire
-Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 0.5n 0.5n 0.4995u 1u)
+* The clock stops low after its 14th pulse, once done has risen at 13.5 us. The controller gates
+* its state clock while idle, so later edges move no analog node and would only cost time steps.
+Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 0.5n 0.5n 0.4995u 1u 14)
 Rclk clk_drive clk 1k
 Cclk clk 0 10f
 Vrst rst_drive 0 pwl(0 0 0.25u 0 0.2505u {dvdd})
@@ -48,8 +54,6 @@ Xanalog avdd 0 reset excite latch dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 d
 
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save v(done) v(decisions3) v(decisions2) v(decisions1) v(decisions0) v(mts) i(vavdd)
-.save v(sense_p) v(sense_n) v(latch) v(meta) v(decision)
-.save v(avdd) v(dvdd)
 
 * supply levels for the .control section
 .csparam analog_supply = {vdd}
