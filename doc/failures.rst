@@ -52,6 +52,13 @@ Time step failure in a conversion
    and every conversion bench prints its retries. The convert bench's rows also run at tt, 1.08 V, 27 C in a
    configuration of their own.
 
+Solver tolerances that changed a conversion
+   To shorten the conversions, the solver's tolerances were loosened one at a time. trtol 3 and above lost the
+   detector's flag at -0.25 pF at tt against a run at reltol 1e-5 (407 flagged there, 406 unflagged with trtol 3
+   or 7), so trtol stays at 2. A chgtol of 1e-13 gave a wrong code (320 after 4 decisions for 301), and an abstol
+   of 1e-11 stopped the conversion of -0.25 pF at tt with "timestep too small" at 9.01 us. Only vntol was raised,
+   to 1e-5, which left every code, flag, energy and idle figure unchanged at tt, ss_cold, ff_hot and 1.08 V.
+
 Excitation and DAC
 ------------------
 
