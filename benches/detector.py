@@ -7,7 +7,6 @@ import math
 import os
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -222,25 +221,8 @@ class Bench:
                 self.timed.append(found)
         return found
 
-    def decides_high(self, dsens):
-        return self.run(dsens, drop_joined=False)["high"]
-
     def flags(self, dsens):
         return self.run(dsens, drop_joined=True)["flag"]
-
-
-def flag_boundaries(bench, trip, low, high, iterations):
-    """Flag boundaries below and above the trip point by bisection: the run at the trip point, which
-    both searches start from, then the two sides side by side in folders of their own."""
-    bench.flags(trip)
-
-    def side(name, start, end):
-        return search.bisect(bench.branch(bench.folder / name).flags, start, end, iterations)
-
-    with ThreadPoolExecutor(2) as pool:
-        below = pool.submit(side, "flag_below", low, trip)
-        above = pool.submit(side, "flag_above", trip, high)
-        return below.result(), above.result()
 
 
 def input_gain(runs):

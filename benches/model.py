@@ -26,17 +26,11 @@ BALANCE_CODES = (90, 934)
 BALANCE_TOLERANCE = 2
 TRIM_FIT = 60
 
-# trip point bracket and flag searches, coarser than the detector bench's because the model
-# only needs each to a small part of an LSB
-TRIP_SPAN = 8e-15
-TRIP_ITERATIONS = 7
-FLAG_SPAN_LSB = 1.2
-FLAG_ITERATIONS = 4
 DECISION_NS = 5.0
 
-# ngspice processes side by side: the window search keeps one busy (two while it searches both flag
-# boundaries), and the other three take the fit, the noise bench and the nine conversions in turn. The
-# model's rows run last in a whole run, when every core is busy, so its longest chain is kept short.
+# ngspice processes side by side: the window search keeps one busy, and the other three take the fit,
+# the noise bench and the nine conversions in turn. The model's rows run last in a whole run, when
+# every core is busy, so its longest chain is kept short.
 JOBS = 4
 
 # Static frame, with the controller's timing: reset opens at 1 us and excite rises half a bit cycle
@@ -256,22 +250,9 @@ class Corner:
         return found["noise_total_uv"] * 1e-6
 
     def window(self):
-        """Trip point and both flag boundaries, as sensor differences in F."""
-        bench = detector.Bench().branch(self.folder / "trip")
-        low_end = bench.run(-TRIP_SPAN, drop_joined=False, lsb=True)
-        high_end = bench.run(TRIP_SPAN, drop_joined=False, lsb=True)
-        trip = search.bisect(bench.decides_high, -TRIP_SPAN, TRIP_SPAN, TRIP_ITERATIONS)
-        if abs(trip) > TRIP_SPAN * (1 - 2 ** -TRIP_ITERATIONS):
-            raise search.SearchError(f"the trip point lies at the end of its {TRIP_SPAN * 1e15:g} fF bracket")
-
-        # LSB in farads from the bracket ends
-        lsb_volts = (low_end["vdiff_code512"] - low_end["vdiff_code513"]
-                     + high_end["vdiff_code512"] - high_end["vdiff_code513"]) / 2
-        volts_per_farad = (high_end["vdiff_code512"] - low_end["vdiff_code512"]) / (2 * TRIP_SPAN)
-        span = FLAG_SPAN_LSB * lsb_volts / volts_per_farad
-
-        below, above = detector.flag_boundaries(bench, trip, trip - span, trip + span, FLAG_ITERATIONS)
-        return trip, below, above
+        """Trip point and both flag boundaries, as sensor differences in F, by the detector bench's own search."""
+        found = detector.window(detector.Bench().branch(self.folder / "trip"))
+        return found["trip"], found["below"], found["above"]
 
 
 def main():
@@ -299,9 +280,9 @@ def main():
         "offset_p_pf": "static levels at -1 and +1 pF near their balance codes (excitation, DAC and core): offset and rest capacitance (pF)",
         "weight9_p_pf": "static levels with each bit toggled from code 512 (pF, referred to the sense node)",
         "trim_p_pf": "static levels at trim +60 and -60 (pF a step)",
-        "trip_v": "trip point by bisection on the sensor difference, detector bench deck (V, differential)",
+        "trip_v": "trip point from the detector bench's search on the sensor difference (V, differential)",
         "noise_v": "noise bench, an estimate from .noise (V rms)",
-        "flag_below_v": "flag boundaries by bisection, detector bench deck with drop joined to meta (V from the trip point)",
+        "flag_below_v": "flag boundaries from the detector bench's search, drop joined to meta (V from the trip point)",
         "decision_ns": "time from latch to decision in the model (ns), not fitted",
     }
     path = corner.folder / "model_parameters.txt"
