@@ -84,11 +84,10 @@ COARSE_STEP = 0.5
 FINE_STEP = 0.01
 FINE_WINDOW = (-0.3, 2.0)
 
-# Latch output difference read at these times after regen. While it is small it grows in
+# Latch output difference read at these times after regen. Below GROWTH_SATURATED (V) it grows in
 # proportion to the input's distance from the trip point, so a line through two runs points at
-# it. A single run points at it only while its difference at regen is below GROWTH_LINEAR (V).
+# it. At regen this holds out to 12 LSB, so a single run points at it too.
 GROWTH_NS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
-GROWTH_LINEAR = 0.25
 GROWTH_SATURATED = 0.5
 
 # final brackets, in LSB
@@ -100,6 +99,11 @@ FLAG_RESOLUTION = 0.02
 GROWTH_SLOPE_GUESS = 1.7e13
 GAIN_GUESS = 2.16e11
 TRIP_STEP = 4e-15
+# A run with a long race against the replica lies close to the trip point: about RACE_REACH
+# (F of sensor difference) times exp(-race / RACE_TAU) away, from the mismatch samples at tt and
+# crossing b, and twice that is taken so that the next run lands beyond it.
+RACE_REACH = 1e-15
+RACE_TAU = 1.3e-10
 # Until runs have measured them, from the typical corner: the flag boundaries (LSB from the trip
 # point), the comparator's regeneration time constant (s) and how much later than the replica
 # ready may come and still be flagged (s)
@@ -245,7 +249,7 @@ def trip_guess(runs):
     Early on, the growth still holds the hand-off's offset and the latch's own mismatch, so only a
     time at which each run's growth already has the sign of its decision counts, and of those the
     latest before either saturates. The two runs are the ends of the tightest bracket, or the two
-    nearest its open side. The coarse first run counts only until two fine runs exist.
+    nearest one of its ends. The coarse first run counts only until two fine runs exist.
     """
     runs = [run for run in runs if not run["drop_joined"]]
     fine = [run for run in runs if run["fine"]]
@@ -255,7 +259,7 @@ def trip_guess(runs):
         return 0.0
     if len(runs) == 1:
         first = runs[0]
-        if abs(first["growth"][0]) < GROWTH_LINEAR:
+        if abs(first["growth"][0]) < GROWTH_SATURATED:
             return first["dsens"] - first["growth"][0] / GROWTH_SLOPE_GUESS
         return first["dsens"] + (-TRIP_STEP if first["growth"][0] > 0 else TRIP_STEP)
 
@@ -266,9 +270,15 @@ def trip_guess(runs):
     def agrees(run, index):
         return (run["growth"][index] > 0) == run["high"]
 
-    # A far end of the bracket may saturate before the near one has the sign of its decision;
-    # the two runs nearest on one side then extrapolate.
-    for first, second in ([pair[0][0], pair[1][0]] for pair in pairs if pair[0] and pair[1]):
+    # A far end of the bracket may saturate before the near one has the sign of its decision, and a
+    # line across a wide bracket bends, so the two runs nearest on one side go first when they lie
+    # within a third of the bracket's width.
+    def spread(pair):
+        width = abs(pair[1]["dsens"] - pair[0]["dsens"])
+        return width if pair[0]["high"] != pair[1]["high"] else 3 * width
+
+    candidates = sorted(([pair[0][0], pair[1][0]] for pair in pairs if pair[0] and pair[1]), key=spread)
+    for first, second in candidates:
         if not (first["fine"] and second["fine"]):
             rise = second["growth"][0] - first["growth"][0]
             if rise != 0 and (second["dsens"] - first["dsens"]) / rise > 0:
@@ -283,8 +293,14 @@ def trip_guess(runs):
                 return first["dsens"] - first["growth"][index] * (second["dsens"] - first["dsens"]) / rise
     if below and above:
         return (below[-1]["dsens"] + above[0]["dsens"]) / 2
+
+    # one side only, with no usable growth
     nearest = below[-1] if below else above[0]
-    return nearest["dsens"] + (-TRIP_STEP if nearest["high"] else TRIP_STEP)
+    step = TRIP_STEP
+    if "race" in nearest:
+        step = min(step, 2 * RACE_REACH * math.exp(-nearest["race"] / RACE_TAU))
+    return nearest["dsens"] + (-step if nearest["high"] else step)
+
 
 def flag_guess(runs, trip, lsb_farads, sign):
     """Distance of one flag boundary from the trip point (LSB), from the race of ready against the replica.
