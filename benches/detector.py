@@ -111,6 +111,9 @@ FLAG_GUESS = 0.3
 TAU_GUESS = 1e-10
 RACE_GUESS = 2e-11
 FLAG_RANGE = (0.02, 1.5)
+# A race this much nearer the arbiter threshold on the far side of the trip point (s) stands in
+# for this side's own runs, because the latch is nearly symmetric and a far extrapolation is not.
+RACE_MIRROR = 2e-10
 RUN_LIMIT = 10
 
 LOW_INPUTS = ["dac8", "dac7", "dac6", "dac5", "dac4", "dac3", "dac2", "dac1",
@@ -316,11 +319,13 @@ def flag_guess(runs, trip, lsb_farads, sign):
     if not raced:
         return FLAG_GUESS
 
-    # arbiter threshold, as assumed until runs on both sides of it bound it more closely
+    # Arbiter threshold, as assumed until runs on both sides of it bound it more closely. It varies
+    # by about 10 ps between mismatch samples, so a clear run that raced later than the assumed
+    # value puts it a quarter of that value beyond, which keeps the flag runs from creeping up on it.
     lower = max((race for _, _, race, flag in raced if not flag), default=-math.inf)
     upper = min((race for _, _, race, flag in raced if flag), default=math.inf)
     if lower < upper and upper - lower > RACE_GUESS:
-        inset = 0.1 * RACE_GUESS
+        inset = 0.25 * RACE_GUESS
         threshold = min(max(RACE_GUESS, lower + inset), upper - inset)
     else:
         threshold = (lower + upper) / 2
@@ -342,6 +347,10 @@ def flag_guess(runs, trip, lsb_farads, sign):
         return FLAG_GUESS
     slope = line(here) or line(there) or -TAU_GUESS
     distance, race = min(here, key=lambda point: abs(point[1] - threshold))
+    if there:
+        mirrored = min(there, key=lambda point: abs(point[1] - threshold))
+        if abs(mirrored[1] - threshold) + RACE_MIRROR < abs(race - threshold):
+            distance, race = mirrored
     found = distance * math.exp((threshold - race) / slope)
     return min(max(found, FLAG_RANGE[0]), FLAG_RANGE[1])
 
