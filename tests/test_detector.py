@@ -56,3 +56,19 @@ def test_input_gain_is_the_slope_through_every_run():
     assert detector.input_gain(runs) == pytest.approx(2.16e11)
     with pytest.raises(detector.search.SearchError):
         detector.input_gain(runs[:1])
+
+
+def test_trip_guess_steps_from_a_long_race_by_a_little():
+    near = {**trip_run(TRIP + 0.1e-15), "race": 3e-10}
+    near["growth"] = [-0.01] * len(detector.GROWTH_NS)
+    far = {**trip_run(TRIP + 1.5e-15), "race": -2e-10}
+    far["growth"] = [-0.02] * len(detector.GROWTH_NS)
+    step = near["dsens"] - detector.trip_guess([near, far])
+    assert 0.1e-15 < step < 0.5e-15
+
+
+def test_flag_guess_borrows_the_far_side_race_near_the_threshold():
+    runs = [raced_run(0.001, 1), raced_run(0.002, 1), raced_run(0.3, -1), raced_run(0.31, -1)]
+    for run in runs[:2]:
+        run["race"] += 5e-10
+    assert detector.flag_guess(runs, TRIP, LSB, 1) == pytest.approx(0.27, rel=0.05)
