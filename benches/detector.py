@@ -104,6 +104,10 @@ TRIP_STEP = 4e-15
 # crossing b, and twice that is taken so that the next run lands beyond it.
 RACE_REACH = 1e-15
 RACE_TAU = 1.3e-10
+# Once both ends of the bracket race later than RACE_NEAR (s), each race still grows by RACE_TAU for
+# every factor of e closer, so the two races split the bracket where the latch offset has left the
+# growth too small to use.
+RACE_NEAR = 1e-10
 # Until runs have measured them, from the typical corner: the flag boundaries (LSB from the trip
 # point), the comparator's regeneration time constant (s) and how much later than the replica
 # ready may come and still be flagged (s)
@@ -269,6 +273,10 @@ def trip_guess(runs):
     below = sorted((run for run in runs if not run["high"]), key=lambda run: run["dsens"])
     above = sorted((run for run in runs if run["high"]), key=lambda run: run["dsens"])
     pairs = [(below[-1:], above[:1]), (above[:1], above[1:2]), (below[-1:], below[-2:-1])]
+
+    if below and above and min(below[-1].get("race", 0.0), above[0].get("race", 0.0)) > RACE_NEAR:
+        ratio = math.exp((above[0]["race"] - below[-1]["race"]) / RACE_TAU)
+        return below[-1]["dsens"] + (above[0]["dsens"] - below[-1]["dsens"]) * ratio / (1 + ratio)
 
     def agrees(run, index):
         return (run["growth"][index] > 0) == run["high"]

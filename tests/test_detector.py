@@ -72,3 +72,9 @@ def test_flag_guess_borrows_the_far_side_race_near_the_threshold():
     for run in runs[:2]:
         run["race"] += 5e-10
     assert detector.flag_guess(runs, TRIP, LSB, 1) == pytest.approx(0.27, rel=0.05)
+
+
+def test_trip_guess_splits_a_near_bracket_by_the_races():
+    low = {**trip_run(TRIP - 0.1e-15), "race": 3e-10}
+    high = {**trip_run(TRIP + 0.3e-15), "race": 3e-10 - detector.RACE_TAU * math.log(3)}
+    assert detector.trip_guess([low, high]) == pytest.approx(TRIP, abs=1e-20)
