@@ -7,7 +7,6 @@ import math
 import os
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -85,11 +84,10 @@ COARSE_STEP = 0.5
 FINE_STEP = 0.01
 FINE_WINDOW = (-0.3, 2.0)
 
-# Latch output difference read at these times after regen. While it is small it grows in
+# Latch output difference read at these times after regen. Below GROWTH_SATURATED (V) it grows in
 # proportion to the input's distance from the trip point, so a line through two runs points at
-# it. A single run points at it only while its difference at regen is below GROWTH_LINEAR (V).
+# it. At regen this holds out to 12 LSB, so a single run points at it too.
 GROWTH_NS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
-GROWTH_LINEAR = 0.25
 GROWTH_SATURATED = 0.5
 
 # final brackets, in LSB
@@ -101,6 +99,15 @@ FLAG_RESOLUTION = 0.02
 GROWTH_SLOPE_GUESS = 1.7e13
 GAIN_GUESS = 2.16e11
 TRIP_STEP = 4e-15
+# A run with a long race against the replica lies close to the trip point: about RACE_REACH
+# (F of sensor difference) times exp(-race / RACE_TAU) away, from the mismatch samples at tt and
+# crossing b, and twice that is taken so that the next run lands beyond it.
+RACE_REACH = 1e-15
+RACE_TAU = 1.3e-10
+# Once both ends of the bracket race later than RACE_NEAR (s), each race still grows by RACE_TAU for
+# every factor of e closer, so the two races split the bracket where the latch offset has left the
+# growth too small to use.
+RACE_NEAR = 1e-10
 # Until runs have measured them, from the typical corner: the flag boundaries (LSB from the trip
 # point), the comparator's regeneration time constant (s) and how much later than the replica
 # ready may come and still be flagged (s)
@@ -108,6 +115,9 @@ FLAG_GUESS = 0.3
 TAU_GUESS = 1e-10
 RACE_GUESS = 2e-11
 FLAG_RANGE = (0.02, 1.5)
+# A race this much nearer the arbiter threshold on the far side of the trip point (s) stands in
+# for this side's own runs, because the latch is nearly symmetric and a far extrapolation is not.
+RACE_MIRROR = 2e-10
 RUN_LIMIT = 10
 
 LOW_INPUTS = ["dac8", "dac7", "dac6", "dac5", "dac4", "dac3", "dac2", "dac1",
@@ -222,25 +232,8 @@ class Bench:
                 self.timed.append(found)
         return found
 
-    def decides_high(self, dsens):
-        return self.run(dsens, drop_joined=False)["high"]
-
     def flags(self, dsens):
         return self.run(dsens, drop_joined=True)["flag"]
-
-
-def flag_boundaries(bench, trip, low, high, iterations):
-    """Flag boundaries below and above the trip point by bisection: the run at the trip point, which
-    both searches start from, then the two sides side by side in folders of their own."""
-    bench.flags(trip)
-
-    def side(name, start, end):
-        return search.bisect(bench.branch(bench.folder / name).flags, start, end, iterations)
-
-    with ThreadPoolExecutor(2) as pool:
-        below = pool.submit(side, "flag_below", low, trip)
-        above = pool.submit(side, "flag_above", trip, high)
-        return below.result(), above.result()
 
 
 def input_gain(runs):
@@ -263,7 +256,7 @@ def trip_guess(runs):
     Early on, the growth still holds the hand-off's offset and the latch's own mismatch, so only a
     time at which each run's growth already has the sign of its decision counts, and of those the
     latest before either saturates. The two runs are the ends of the tightest bracket, or the two
-    nearest its open side. The coarse first run counts only until two fine runs exist.
+    nearest one of its ends. The coarse first run counts only until two fine runs exist.
     """
     runs = [run for run in runs if not run["drop_joined"]]
     fine = [run for run in runs if run["fine"]]
@@ -273,7 +266,7 @@ def trip_guess(runs):
         return 0.0
     if len(runs) == 1:
         first = runs[0]
-        if abs(first["growth"][0]) < GROWTH_LINEAR:
+        if abs(first["growth"][0]) < GROWTH_SATURATED:
             return first["dsens"] - first["growth"][0] / GROWTH_SLOPE_GUESS
         return first["dsens"] + (-TRIP_STEP if first["growth"][0] > 0 else TRIP_STEP)
 
@@ -281,12 +274,22 @@ def trip_guess(runs):
     above = sorted((run for run in runs if run["high"]), key=lambda run: run["dsens"])
     pairs = [(below[-1:], above[:1]), (above[:1], above[1:2]), (below[-1:], below[-2:-1])]
 
+    if below and above and min(below[-1].get("race", 0.0), above[0].get("race", 0.0)) > RACE_NEAR:
+        ratio = math.exp((above[0]["race"] - below[-1]["race"]) / RACE_TAU)
+        return below[-1]["dsens"] + (above[0]["dsens"] - below[-1]["dsens"]) * ratio / (1 + ratio)
+
     def agrees(run, index):
         return (run["growth"][index] > 0) == run["high"]
 
-    # A far end of the bracket may saturate before the near one has the sign of its decision;
-    # the two runs nearest on one side then extrapolate.
-    for first, second in ([pair[0][0], pair[1][0]] for pair in pairs if pair[0] and pair[1]):
+    # A far end of the bracket may saturate before the near one has the sign of its decision, and a
+    # line across a wide bracket bends, so the two runs nearest on one side go first when they lie
+    # within a third of the bracket's width.
+    def spread(pair):
+        width = abs(pair[1]["dsens"] - pair[0]["dsens"])
+        return width if pair[0]["high"] != pair[1]["high"] else 3 * width
+
+    candidates = sorted(([pair[0][0], pair[1][0]] for pair in pairs if pair[0] and pair[1]), key=spread)
+    for first, second in candidates:
         if not (first["fine"] and second["fine"]):
             rise = second["growth"][0] - first["growth"][0]
             if rise != 0 and (second["dsens"] - first["dsens"]) / rise > 0:
@@ -301,8 +304,14 @@ def trip_guess(runs):
                 return first["dsens"] - first["growth"][index] * (second["dsens"] - first["dsens"]) / rise
     if below and above:
         return (below[-1]["dsens"] + above[0]["dsens"]) / 2
+
+    # one side only, with no usable growth
     nearest = below[-1] if below else above[0]
-    return nearest["dsens"] + (-TRIP_STEP if nearest["high"] else TRIP_STEP)
+    step = TRIP_STEP
+    if "race" in nearest:
+        step = min(step, 2 * RACE_REACH * math.exp(-nearest["race"] / RACE_TAU))
+    return nearest["dsens"] + (-step if nearest["high"] else step)
+
 
 def flag_guess(runs, trip, lsb_farads, sign):
     """Distance of one flag boundary from the trip point (LSB), from the race of ready against the replica.
@@ -318,11 +327,13 @@ def flag_guess(runs, trip, lsb_farads, sign):
     if not raced:
         return FLAG_GUESS
 
-    # arbiter threshold, as assumed until runs on both sides of it bound it more closely
+    # Arbiter threshold, as assumed until runs on both sides of it bound it more closely. It varies
+    # by about 10 ps between mismatch samples, so a clear run that raced later than the assumed
+    # value puts it a quarter of that value beyond, which keeps the flag runs from creeping up on it.
     lower = max((race for _, _, race, flag in raced if not flag), default=-math.inf)
     upper = min((race for _, _, race, flag in raced if flag), default=math.inf)
     if lower < upper and upper - lower > RACE_GUESS:
-        inset = 0.1 * RACE_GUESS
+        inset = 0.25 * RACE_GUESS
         threshold = min(max(RACE_GUESS, lower + inset), upper - inset)
     else:
         threshold = (lower + upper) / 2
@@ -344,6 +355,10 @@ def flag_guess(runs, trip, lsb_farads, sign):
         return FLAG_GUESS
     slope = line(here) or line(there) or -TAU_GUESS
     distance, race = min(here, key=lambda point: abs(point[1] - threshold))
+    if there:
+        mirrored = min(there, key=lambda point: abs(point[1] - threshold))
+        if abs(mirrored[1] - threshold) + RACE_MIRROR < abs(race - threshold):
+            distance, race = mirrored
     found = distance * math.exp((threshold - race) / slope)
     return min(max(found, FLAG_RANGE[0]), FLAG_RANGE[1])
 
