@@ -254,3 +254,85 @@ precharge of every node, the offset budget and the core's idle leakage were work
      - Not changed. The analog power row holds at tt. A device in series with the input devices, opened by
        ``enable``, would remove the crowbar and is left for a later revision.
      - convert bench (analog power at tt)
+
+Review of the power phase
+-------------------------
+
+The plan for power over the whole range (architecture, section "Power over the whole range") was read by one
+reviewer with the specification, the built design and its benches, and the findings were checked by runs. The
+controller's routed netlist of the signed-off design was simulated on the kit's standard-cell transistors in
+ngspice (304 cells, 36 of them hold-fix delay gates and 59 buffers), idle after a reset, with the bit clock
+running and held: 127 and 61 nW at tt, 56 and 5 nW at ss_cold, 579 and 483 nW at ff and 27 C, 483 and 412 nW at
+tt and 85 C, 3028 and 2924 nW at ff, 1.32 V and 85 C. Rows marked "next stage" are built with the switched
+supplies and are on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - Under 1 uW at every corner fails at ff_hot and at crossings a and d on leakage alone. The controller leaks
+       2.9 uW at ff, 1.32 V, 85 C and 0.41 uW at tt and 85 C, and the plan's 1.5 uW at ff_hot had taken the fast
+       Liberty, which is at -40 C. Clock gating does nothing for leakage, and the core's 106 nW sat outside the
+       planned header.
+     - The controller is measured on transistors at the analog corners first (this stage). Its state logic and
+       the analog drivers go behind headers, off between conversions (next stage).
+     - controller_cells bench, the routed netlist on the kit's standard-cell transistors at tt, ss_cold and
+       ff_hot (idle with the clock running and held, energy of a conversion), printed against the 300 nW budget;
+       the switched supplies and the total power at every corner are the next stage's (pending)
+   * - P2
+     - serious
+     - Three budget lines could not be reached by the measures named. Stopping the first stage at ``regen``
+       saves at most 0.36 pJ a decision, gating the free-running clock and clocking the trial bits only where they
+       change saves about 18 pJ of the controller's 49, not 24, and the DAC line named no measure.
+     - Budgets revised: core 11 pJ, controller 32 pJ at the typical Liberty, DAC 6 pJ, analog 22 pJ.
+     - flow bench: 26.8 pJ a conversion period at the typical Liberty (49.2 before), with power and leakage at
+       the slow, typical and fast Liberty; convert bench (analog energy at the three corners). The core's and the
+       drives' budgets are the next stage's (pending)
+   * - P3
+     - serious
+     - A header that is off between conversions leaves every node that rests high (both baseline drives, the
+       p-side MSB plates that rest high, the n-side plates on the ``dac9`` buffer, both reset buffers) without a
+       driver. Restoring them at every wake-up costs about 4.9 pJ, and a gated reset buffer lets the sense and LSB
+       nodes float for the whole idle, which then take about 1 us to settle after a 0.5 V kick.
+     - The reset buffers, the reset-switch gates and the nodes that rest high stay on the always-on supply, and
+       the header wakes at ``start``, a cycle before reset opens.
+     - next stage (pending): a conversion after a long idle against one right after another; leakage bench by
+       block
+   * - P4
+     - serious
+     - CI at 150 core-minutes with every row kept had not been accounted. Whole-converter conversions (108 to 120
+       at 54 to 85 s each) and the detector's searches (about 100 core-minutes) were nearly all of about 300.
+     - The CPU of a conversion was cut by about a third (50 ns maximum step, the bit clock stopped after
+       ``done``, trtol 2, vntol 1e-5), the detector's bisection was replaced by a secant on the latch growth and
+       estimates from the race against the replica (9 to 15 transients for 29), and the model bench takes its
+       window from the same search. The budget is not reached yet (pending).
+     - the README's table of CPU by configuration and bench from a clean-clone run of ``.ci/run``
+   * - P5
+     - serious
+     - The trial register changes on three edges, not two, because it returns to mid code at the edge that ends
+       a conversion. Clocked only where a bit is decided, it would start the next conversion at the last result
+       (after +1 pF at code 934, an input at code 600 loses bit 9 and ends 88 LSB or more out).
+     - Each trial bit's clock gate is also enabled at ``finishing``.
+     - logic bench: two conversions back to back, large then small (1.00 then 0.21 pF, and 0.95 then -0.40
+       pF), which must try code 512 first and end at the model's code; the planted fault that drops the enable
+       at ``finishing`` fails that row
+   * - P6
+     - minor
+     - Charge recycling between the rising and falling drives of a side pushes the sense node to -35 to -67 mV
+       for 1.5 to 2.5 pF sensors, and to -120 to -148 mV if the join is much faster than the sensor's 2 kOhm
+       branch. At ff_hot the reset switch then leaks a different current on each side, about 0.07 LSB per 100 ns
+       joined.
+     - The join is kept under 50 ns with an edge of about 20 ns, and the lowest sense-node level at ff_hot is
+       printed.
+     - next stage (pending): convert bench in the low-energy setting at ff_hot
+
+The reviewer also found sound: the recycled drive energy (about 4.9 pJ), moving only the trim units that the
+word needs, ``latch = strobe & ~gated clock`` with the gate at the pin, and stopping the first stage at
+``regen``, which moves no charge onto the sense nodes and leaves the window and the race unchanged.
