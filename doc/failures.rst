@@ -262,3 +262,19 @@ CI past its wall-time aim, then past its CPU budget
    convert bench's eleven conversions into three, the model bench's nine over three beside its window search,
    each drift conversion in its own process, both flag boundaries at once) had kept every bench inside its
    30-minute limit on a busy machine, but it saved no CPU.
+
+   Three rounds of cuts followed, each measured bench by bench against the old figures at tt, ss_cold and ff_hot.
+   First, a conversion went from about 73 s to 46 to 51 s of CPU with every code, decision count and flag
+   unchanged: a 50 ns maximum step for 10 ns, the bit clock stopped once ``done`` has risen, trtol 2 where
+   ngspice had lowered it to 1 for the cosimulation's XSPICE devices, and only the nodes that a bench reads
+   saved. The cosimulation itself was under 0.1% of a conversion's CPU and the device models about 75%. Second,
+   the detector bench's bisection (29 transients) became a secant on the latch growth for the trip point and
+   estimates from the race against the replica for the flag boundaries, each closed to a checked bracket no wider
+   than before: 9 to 11 transients at a corner, 10 to 15 in a mismatch sample, the figures within the old
+   resolution. Third, vntol 1e-5 (2% fewer iterations), the drift bench's trim search on 0 pF alone, the model
+   bench's window from the detector bench's search (9 transients for 20), and a better first flag estimate in
+   mismatch samples (73 transients for 76 over six samples). In the same stage the convert bench's rows were
+   added at tt, 1.08 V, the detector's mismatch rows at crossing b and the controller's transistor bench, about
+   37 core-minutes together in that run. The clean-clone run of 2d6e2f1 then took 190.6 core-minutes (25 min 8 s
+   on 8 cores), so the budget of 150 is not met (pending). Nearly all of what is left is about 125 whole-
+   converter conversions at 45 to 55 s each (convert, offset, drift and model) and the detector's 49 searches.

@@ -27,41 +27,70 @@ estimated wire loads. The model rows come from the real-number model, fitted at 
 simulations of the same netlists, and the controller's rows from its testbench in Icarus and its routed netlist.
 `doc/datasheet.md` gives the same figures as minimum, typical and maximum with their sources.
 
-All figures below come from one clean-clone run of `.ci/run` on commit 382e247 (`make test`, which runs `signoff
-run` on the four configurations in `signoff/`), called run A in the datasheet. Its tables are
-`build/signoff/NAME/spec/table.md`. It took 30 min 54 s on 8 cores. Every configuration ended in SIGNOFF PASS. The
-clean-clone runs of f59c4a6 (33 min 24 s) and of 023373c (39 min 55 s, laid out and run as CI runs it, and with
-each bench's longest work split into ngspice processes side by side) also passed every check, with the same
-figures in every configuration's values table. The time depends on the machine more than on scheduling: the cores
-are busy until the last three minutes of a run, and on the machine of the later run a conversion took 54 s of CPU
-alone and 68 s with every core busy, and 16 conversions side by side took 143 s against 73 s for 8, the same rate.
-A whole run is about 300 core-minutes of simulation there, so CI misses its 30-minute aim by 10 minutes on that
-machine and by 1 to 3.5 minutes on a quicker one.
+All figures below come from one clean-clone run of `.ci/run` on commit 2d6e2f1 (`make test`, which runs `signoff
+run` on the five configurations in `signoff/`), called run B in the datasheet. Its tables are
+`build/signoff/NAME/spec/table.md`. Every configuration ended in SIGNOFF PASS. It took 25 min 8 s on 8 cores and
+190.6 core-minutes of CPU (user plus system from `time`). That is over the project's budget of 150
+core-minutes, so the budget stays on the pending list. On 2 cores the run would take about 95 minutes, inside
+the 120 minutes that a CI run may last, with less margin than the budget keeps. The CPU by configuration and
+bench, sampled from `/proc` during the same run by `scripts/cpu_by_bench.py` (a lower bound, since processes
+shorter than a second are missed):
+
+| configuration | bench | core-minutes | each corner or sample |
+|---|---|---|---|
+| mismatch | detector | 43.7 | 10 samples at tt and 10 at b, 1.6 to 2.9 each |
+| converter | model | 28.3 | ff_hot 9.4, ss_cold 9.8, tt 9.1 |
+| converter | convert | 23.6 | ff_hot 7.9, ss_cold 7.9, tt 7.8 |
+| converter | offset | 21.1 | 30 samples at tt, 0.3 to 0.8 each |
+| crossings | detector | 12.0 | a 2.3, b 1.9, c 2.1, d 2.1, e 1.7, f 2.0 |
+| converter | drift | 10.8 | ff_hot 4.3, ss_cold 3.1, tt 3.4 |
+| converter | controller_cells | 7.8 | ff_hot 2.6, ss_cold 2.8, tt 2.4 |
+| low supply | convert | 7.7 | tt, 1.08 V 7.7 |
+| crossings | noise | 6.2 | a 1.0, b 1.0, c 1.2, d 0.9, e 0.9, f 1.2 |
+| converter | detector | 6.0 | ff_hot 2.0, ss_cold 2.2, tt 1.8 |
+| converter | inl | 4.5 | nominal and 10 samples at tt, 0.4 each |
+| all | builds, tests and signoff outside the benches | 3.6 | |
+| converter | noise | 3.1 | ff_hot 0.9, ss_cold 1.2, tt 1.0 |
+| converter | mts | 2.8 | tt 2.8 |
+| converter | planted faults | 1.3 | |
+| converter | dac | 1.2 | ff_hot 0.4, ss_cold 0.4, tt 0.4 |
+| converter | flow | 0.9 | |
+| drawn core | core | 0.7 | ff_hot 0.2, ss_cold 0.2, tt 0.2 |
+| all | | 185.6 | |
+
+Benches under 0.5 core-minutes (leakage, logic, controller cosimulation) are left out of the table.
+
+Whole-converter conversions (about 125, at 40 to 50 s each) and the detector's searches are most of it. The
+history of CI's time and the cuts made so far are in `doc/failures.rst`, section Checks.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | conversions not finished or out of order (nine values, trim -60 and +60) | 0 | 0 | 0 | 0 | convert |
 | code error after the endpoint fit | 1.5 LSB | 0.5 | 0 | 0.5 | convert |
-| analog power at 10 kS/s | 0.6 uW at tt | 0.343 | 0.276 | 0.824 | convert |
-| largest energy of a conversion | | 33.8 pJ | 27.5 pJ | 46.5 pJ | convert |
-| idle power (leakage) | | 5.8 nW | 0.5 nW | 425 nW | convert |
+| analog power at 10 kS/s | 0.6 uW at tt | 0.342 | 0.275 | 0.824 | convert |
+| largest energy of a conversion | | 33.7 pJ | 27.5 pJ | 46.5 pJ | convert |
+| conversions run again after a numerical stop | | 0 | 0 | 0 | convert |
+| idle power (leakage, each block on its own supply) | | 5.7 nW | 0.3 nW | 425 nW | leakage |
 | comparator noise, an estimate from .noise | 0.5 LSB rms | 0.233 | 0.184 | 0.306 | noise |
-| detector flag boundary, nearer side | at least 0.1 LSB | 0.270 | 0.363 | 0.293 | detector |
-| detector flag boundary, farther side | at most 1 LSB | 0.316 | 0.387 | 0.363 | detector |
-| detector boundaries over 10 mismatch samples, every sample | 0.1 to 1 LSB | 0.199 to 0.481 | | | detector |
+| detector flag boundary, nearer side | at least 0.1 LSB | 0.263 | 0.361 | 0.275 | detector |
+| detector flag boundary, farther side | at most 1 LSB | 0.317 | 0.391 | 0.374 | detector |
+| detector boundaries over 10 mismatch samples at tt, every sample | 0.1 to 1 LSB | 0.202 to 0.491 | | | detector |
 | offset before trim, 3 sigma of 30 mismatch samples | 40 LSB | -15.2 to +15.8 | | | offset |
 | drift from -20 to 85 C after a trim at 27 C, nominal supply | 3 LSB | 0 | 0 | 1 | drift |
 | model against transistors, nine values | 1 LSB | 1 | 1 | 1 | model |
 | model's full-range INL, 10 mismatch samples (stretch) | 0.8 LSB | 0.125 to 0.4375 | | | inl |
 | model's missing codes over the full range | 0 | 0 | | | inl |
-| bit cycles saved against the saving equation (stretch) | 20% | 3.1% | | | mts |
+| bit cycles saved against the saving equation (stretch) | 20% | 0.3% | | | mts |
 | controller testbench failures | 0 | 0 | | | logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | logic |
 | routing violations of the controller | 0 | 0 | | | flow |
-| worst setup slack at slow and fast, 5% derate | at least 0 | 0.124 ns | | | flow |
-| worst hold slack at slow and fast, 5% derate | at least 0 | 0.116 ns | | | flow |
-| controller power at 10 kS/s (stretch, typical Liberty) | | 0.492 uW | | | flow |
-| analog plus controller power (goal) | 1 uW | 0.835 | | | |
+| worst setup slack at slow and fast, 5% derate | at least 0 | 0.104 ns | | | flow |
+| worst hold slack at slow and fast, 5% derate | at least 0 | 0.113 ns | | | flow |
+| controller power at 10 kS/s (stretch, typical Liberty) | | 0.268 uW | | | flow |
+| analog plus controller power (goal) | 1 uW | 0.610 | | | |
+| controller idle, bit clock running, on the kit's cell transistors (stretch) | 300 nW | 57.5 | 13.0 | 2459 | controller_cells |
+| controller idle, bit clock held, on the kit's cell transistors | | 44.8 nW | 2.4 nW | 2442 nW | controller_cells |
+| controller energy of one conversion, on the kit's cell transistors | | 15.9 pJ | 11.8 pJ | 54.5 pJ | controller_cells |
 | lowest bridge LSB node over trim -60 and +60 | at least -0.05 V | -0.0016 | -0.0015 | -0.0017 | dac |
 | avdd less the highest bridge LSB node | at least 0 V | 0.049 | 0.045 | 0.055 | dac |
 | trim step at the sign carry | 0.75 to 1.25 LSB | 1.000 | 1.000 | 1.000 | dac |
@@ -73,28 +102,41 @@ rows at the specification's limits, on the extracted core):
 
 | crossing | process, supply, temperature, passives | noise (LSB rms) | nearer boundary (LSB) | farther boundary (LSB) |
 |---|---|---|---|---|
-| a | ff, 1.08 V, 85 C, bcs | 0.379 | 0.434 | 0.527 |
-| b | ss, 1.32 V, -20 C, wcs | 0.155 | 0.176 | 0.199 |
-| c | ss, 1.08 V, -20 C, bcs | 0.212 | 0.340 | 0.363 |
-| d | ff, 1.32 V, 85 C, wcs | 0.266 | 0.293 | 0.363 |
-| e | ff, 1.32 V, -20 C, bcs | 0.208 | 0.176 | 0.223 |
-| f | ss, 1.08 V, 85 C, wcs | 0.282 | 0.481 | 0.551 |
+| a | ff, 1.08 V, 85 C, bcs | 0.379 | 0.425 | 0.541 |
+| b | ss, 1.32 V, -20 C, wcs | 0.155 | 0.179 | 0.211 |
+| c | ss, 1.08 V, -20 C, bcs | 0.212 | 0.339 | 0.368 |
+| d | ff, 1.32 V, 85 C, wcs | 0.266 | 0.280 | 0.371 |
+| e | ff, 1.32 V, -20 C, bcs | 0.208 | 0.181 | 0.231 |
+| f | ss, 1.08 V, 85 C, wcs | 0.282 | 0.480 | 0.558 |
+
+The whole converter also ran at tt, 1.08 V, 27 C (`signoff/noowattcapsar_low_supply.toml`, the function and code
+error rows at the specification's limits), where a conversion had once stopped on a numerical failure: every
+value converted in order, with a code error of 0.5 LSB, a largest energy of 26.5 pJ, 0.269 uW at 10 kS/s, and no
+conversion run again.
+
+The detector's mismatch configuration (`signoff/noowattcapsar_mismatch.toml`) holds both flag boundaries in each
+of 10 fixed-seed samples at tt and at crossing b, the narrowest corner. At b the boundaries measured 0.137 to
+0.314 LSB, every sample inside 0.1 to 1 LSB. The nearer boundary's mean less three standard deviations, printed
+by stretch rows, is 0.053 LSB at tt and 0.049 LSB at b, below the 0.1 LSB that each sample holds, so the
+datasheet gives it as the window's spread.
 
 The drawn core (`signoff/cdc_core.toml`) has no DRC error in the kit's KLayout deck, matches its schematic in
-netgen (125 devices, 8 ports), decides correctly and unflagged on its own bench at plus and minus 0.5, 2 and
-20 mV at all three corners, and measures 46.95 by 101.20 um (4751 um2). The project's own rule script finds no
-LU.b and no wide-metal spacing violation on it. Each planted fault was caught: the layout fault (one integration
+netgen (125 devices, 8 ports), decides correctly and unflagged on its own bench at plus and minus 0.5, 2 and 20
+mV at all three corners, and measures 46.95 by 101.20 um (4751 um2). The project's own rule script finds no LU.b
+and no wide-metal spacing violation on it. Each planted fault was caught: the layout fault (one integration
 capacitor on the wrong ramp) fails LVS, the trim fault (sign bit not inverted) fails trim_range, the bridge fault
 (the p-side bridge capacitor one unit too large) gives the model 64 missing codes, and the controller fault (a
-flagged decision clears its trial bit) fails the controller's testbench.
+flagged decision clears its trial bit) fails the controller's testbench, as does the second controller fault (the
+trial bits not returned to mid code at the edge that ends a conversion), through the back-to-back case of a large
+then a small input.
 
 ![cdc_core layout](doc/cdc_core.png)
 
-At tt the nine values give codes from 90 (-1 pF) to 934 (+1 pF), and 0 pF gives 512 after one flagged
-decision. The convert bench prints each value's code, error, decisions and flag. Rows other than those of the
-specification (the detector mismatch rows, the idle power, the model's missing codes, the DAC rows and the
-controller row) are the project's own. Power is a row at tt only, and the ff_hot figure is given because leakage
-at 85 C dominates it.
+At tt the nine values give codes from 90 (-1 pF) to 934 (+1 pF), and 0 pF gives 512 after one flagged decision.
+The convert bench prints each value's code, error, decisions and flag. Rows other than those of the specification
+(the detector mismatch rows, the idle power, the model's missing codes, the DAC rows, the controller's
+cosimulation and transistor rows, and the low-supply rows) are the project's own. Power is a row at tt only, and
+the ff_hot figure is given because leakage at 85 C dominates it.
 
 The noise estimate is the first stage's .noise integrated over its integration window, with the latch's noise at
 hand-off, its shot noise while it discharges before regeneration, and the ramps' reset kT/C, added in quadrature.
@@ -106,8 +148,9 @@ The model agrees with the transistors within 1 LSB at each corner. It is fitted 
 transients, and the values that differ by one code lie within a few tenths of an LSB of a transition or of a
 flag boundary. The model's INL comes from the DAC weights of each mismatch sample of the schematic, measured on
 transistors, and the saving sweep converts 10,000 inputs over plus and minus 1 pF with the comparator's
-measured noise and window (measured 5.66% of the bit cycles saved against 5.85% from the saving equation of the
-reference thesis on power-efficient SAR algorithms, section 3.2.2, Eq. 3-1). `make inl` and `make mts-saving`
+measured noise and window (measured 5.66% of the bit cycles saved against 5.65% from the saving equation of the
+reference thesis on power-efficient SAR algorithms, section 3.2.2, Eq. 3-1, for the window of 0.57 LSB that
+the model's fit measured at tt). `make inl` and `make mts-saving`
 repeat these and add them to `records/`.
 
 The whole converter was also run at the six crossings, outside CI (`make crossings-convert` on commit 382e247,
@@ -116,8 +159,22 @@ whose tree then differed only in documents and the test target's core count, rec
 0.5 to 0.875 LSB against the 1.5 LSB limit, the worst at c to f. Analog power at 10 kS/s there was 0.257 to 0.865
 uW, the highest at d (ff, 1.32 V, 85 C).
 
-Not run: a mismatch run of the detector at the crossings, and the controller's power at the slow and fast
-Liberty.
+The controller has one clock gate at the `clk` pin and nothing else on the free-running clock, and behind it
+gates for the sequence, the count, the search, each pair of trial bits and the result, so that a trial bit is
+clocked only on the edges where it can change: when the bit above it is decided, when it is decided itself,
+and at the edge that returns it to mid code at the end of a conversion. It takes 26.8 pJ a conversion period at
+the typical Liberty (49.2 pJ before), with 23 hold-fix delay gates and 10 buffers among 228 cells. At the slow
+Liberty (1.08 V, 125 C) it takes 0.379 uW at 10 kS/s, 204 nW of it leakage, at the typical 0.268 uW (45 nW) and
+at the fast (1.32 V, -40 C) 0.376 uW (100 nW). The Liberty corners are not the analog corners, so the
+`controller_cells` bench simulates the routed netlist on the kit's standard-cell transistors at tt, ss_cold and
+ff_hot (table above): at ff_hot it idles at 2.46 uW, which is why the next stage puts its state logic behind a
+switched supply. That bench reads `spice/sar_controller_cells.sp`, generated from the flow's results by
+`scripts/controller_netlist.py`; the flow bench writes it again from its own routed netlist and fails if the two
+differ.
+
+Not run in CI: the whole converter at the crossings (above) and over mismatch beyond the offset bench (`make mc`,
+five samples at tt, recorded in `records/mismatch_convert.csv`), and the detector over mismatch at crossings
+other than b.
 
 ## Setting up
 
@@ -145,18 +202,14 @@ make test         # the core, the project's tests, the pending list, then signof
 
 `make rules` runs the project's own LU.b and wide-metal spacing script (`scripts/rules.py`) on the drawn core.
 `make test` is what CI calls (`.ci/run` installs the packages first). It runs `signoff run` side by side on
-the drawn core's configuration, the crossings configuration, the detector's mismatch configuration and the
-converter's configuration, and prints the four reports once all have ended.
+the drawn core's configuration, the crossings configuration, the detector's mismatch configuration, the
+low-supply configuration and the converter's configuration, and prints the five reports once all have ended.
 
-One whole-converter conversion takes 50 to 85 s of CPU at tt (more when every core is busy), and a detector
-transient about 12 s (each has 10 ps breakpoints around the latch decision). So that no bench comes near the 30
-minutes that it may take while the four configurations share the cores, each bench runs its longest work side by
-side: the convert bench splits its eleven conversions into three ngspice processes, the model bench spreads its
-nine over three beside the window search, the drift bench runs each conversion in its own process, and the
-detector bench searches the two flag boundaries at once. On a machine with about 16 runnable processes, the
-convert bench took 5.5 minutes at tt (in one process the eleven conversions had taken 21 minutes on a quieter
-machine, and over 30 on that one), and the model bench about 7 with its conversions over two processes. In the
-clean-clone run of 023373c, with every core busy, the model bench took 13.5 to 14.5 minutes a corner.
+A whole-converter conversion runs with a 50 ns maximum step, trtol 2 and vntol 1e-5, and its bit clock stops
+once `done` has risen. A conversion that stops on a numerical failure is run again with tighter step control,
+then with the trapezoidal rule, and every conversion bench prints how many were run again. The detector bench
+finds the trip point by a secant on the latch's growth after `regen` and each flag boundary from the race of
+`ready` against the replica, each closed to a checked bracket (0.008 and 0.02 LSB), in 9 to 15 transients.
 
 ## Design
 
@@ -217,7 +270,7 @@ at one corner from short block simulations on the same netlists that the other b
 |---|---|
 | offset and rest capacitance of each side | excitation, DAC and core, at -1 and +1 pF, each held at its balance code and read 8 us after excite |
 | ten bit weights and the trim weight of each side | the same network at 0 pF, each bit toggled from code 512 and back, then trim +60 and -60 |
-| trip point, flag boundaries below and above it | the detector bench's deck, by bisection on the sensor difference (coarser than the detector bench) |
+| trip point, flag boundaries below and above it | the detector bench's own search on the sensor difference (trip point to 0.008 LSB, flag boundaries to 0.02 LSB) |
 | noise | the noise bench, an estimate from .noise |
 
 It then converts the nine values on transistors, each in its own ngspice process, runs the model in Icarus on
@@ -238,7 +291,7 @@ The controller's testbench (`benches/logic_tb.sv`) runs around the model with th
 | `detector` | a replica of the comparator latch released by `regen` with a 2 to 1 foot, an arbiter that races it against `ready`, and the flag latch for `meta` |
 | `cdc_core` | comparator and detector, drawn by `layout/cdc_core.tcl` |
 | `cdc_analog` | the analog top: excitation, DAC and core, with the comparator's `drop` joined to `meta` |
-| `sar_controller` | SAR register with metastable-then-set, cycle counter and two latch-based clock gates, the result gate behind the state gate |
+| `sar_controller` | SAR register with metastable-then-set, cycle counter and eleven of the kit's integrated clock gates (sg13g2_lgcp_1): the state gate at the clk pin, and the count, sequence, search, trial and result gates behind it |
 | `cdc_model` | real-number model of `cdc_analog` for top-level simulation, with parameters fitted at a corner by the model bench |
 
 The trim is a static two's complement word from -60 to +60 (`trim[6:0]`), and the code rises 1 LSB for each
@@ -262,8 +315,9 @@ at 0 pF is exactly mid code on the mismatch-free schematic.
 - The comparator and detector take about 1.65 pJ a decision on the extracted core at tt, about 16 pJ a
   conversion against the 2.5 pJ budgeted, because of the larger integration capacitors and first-stage outputs
   that charge all the way to avdd.
-- The controller has 32 flops and 2 clock-gate latches. The decision count is decoded from `code` and `mts`
-  (a flagged result's lowest set bit is the bit being tried), so it takes no register of its own.
+- The controller has 31 flops and 11 clock gates, and `done` is decoded from the result's valid flag and
+  `busy`. The decision count is decoded from `code` and `mts` (a flagged result's lowest set bit is the bit
+  being tried), so it takes no register of its own.
 - `done` rises at cycle 12 and stays high until the next start is taken. `code`, `decisions` and `mts` hold
   until the next conversion ends. `rst_n` is asynchronous and must be released while `start` is low.
 - The gain depends on the sensors' common mode, by about 2.2% per 0.1 pF (see the datasheet, from the model
@@ -299,12 +353,12 @@ at 0 pF is exactly mid code on the mismatch-free schematic.
 | path | contents |
 |---|---|
 | `layout/` | Magic script that draws `cdc_core` from the kit's device generators, and the script for its picture (`doc/cdc_core.png`, written by `make core`) |
-| `scripts/` | the project's own LU.b and wide-metal spacing check of a GDS (tested on the drawn cases in `tests/cases/`), the record writer of the long sweeps, and the datasheet's plot script |
-| `spice/` | one subcircuit a file: `excitation`, `dac` (written by `generate_dac.py`), `comparator`, `detector`, `cdc_core`, and the analog top `cdc_analog` |
+| `scripts/` | the project's own LU.b and wide-metal spacing check of a GDS (tested on the drawn cases in `tests/cases/`), the record writer of the long sweeps, the conversion table of `make typ`, `corners` and `mc`, the CPU sampler of a sign-off run, the generator of the controller's transistor netlist, and the datasheet's plot script |
+| `spice/` | one subcircuit a file: `excitation`, `dac` (written by `generate_dac.py`), `comparator`, `detector`, `cdc_core`, the analog top `cdc_analog`, and the controller's routed netlist as the kit's standard cells with its wire capacitance (`sar_controller_cells.sp`, written by `scripts/controller_netlist.py`) |
 | `rtl/` | `sar_controller.sv`, its cosimulation wrapper `sar_cosim.sv`, and the real-number model `cdc_model.sv` |
 | `flow/` | the controller's stock OpenROAD flow settings, its SDC and the timing, power and activity scripts that `benches/flow.py` runs |
-| `records/` | results of the long model sweeps (`make inl`, `make mts-saving`), a row for each figure with its run's date and commit, failures too |
+| `records/` | results of the long sweeps (`make inl`, `make mts-saving`, `make crossings-convert`, `make mc`), a row for each figure with its run's date and commit, failures too |
 | `benches/` | ngspice decks and command benches, with the converter fixture and the controller's d_cosim subcircuit, the model bench and its Icarus runner, the controller's self-checking testbench and reset test |
 | `meas/` | measurement code (endpoint fit, power, bisection, trim, drift, noise terms, the core's netlist as the benches see it, the model's fit and runs, linearity and the metastable-then-set saving), tested in `tests/` |
-| `signoff/` | the converter's configuration with the locked limits, the crossings configuration, the drawn core's configuration, and the pending list |
+| `signoff/` | the converter's configuration with the locked limits, the crossings, mismatch and low-supply configurations, the drawn core's configuration, and the pending list |
 | `doc/` | the datasheet and its plots, the design review tables, the design failures met, and the core's layout picture |
