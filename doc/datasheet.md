@@ -4,13 +4,13 @@ noowattcapsar converts the capacitance difference of a MEMS pressure-sensor pair
 SG13G2. Each sensor (2 pF nominal) hangs between a drive pin and a sense node, the sense nodes are also the
 comparator's inputs, and a differential charge-redistribution SAR with a 5+5 bridge DAC balances the
 difference. The converter reads plus or minus 1 pF at 10 kS/s from a 1.08 to 1.32 V supply, and takes
-0.835 uW at typical with its controller. Every block is dynamic, so between conversions the converter
+0.610 uW at typical with its controller. Every block is dynamic, so between conversions the converter
 draws only leakage.
 
 The controller uses metastable-then-set. A metastability detector races the comparator's latch against a
 replica of the same latch, and when the comparator has not regenerated within its window, the trial code
 stands as the result (that bit 1, every lower bit 0) and no further decision is taken in that conversion. Such a
-decision is one whose input lies within a few tenths of an LSB of the trial level (0.18 to 0.55 LSB on each side
+decision is one whose input lies within a few tenths of an LSB of the trial level (0.18 to 0.56 LSB on each side
 over corners and crossings), so the rounding costs at most that much, and the bit cycles that it saves are not
 spent.
 
@@ -98,8 +98,8 @@ The three corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs pass
 
 ## Electrical characteristics
 
-All figures below come from one clean-clone run of `.ci/run` (`make test`) on commit 382e247, called
-run A here, unless another run is named. Its reports and each bench's log are in `build/signoff/NAME/`.
+All figures below come from one clean-clone run of `.ci/run` (`make test`) on commit 2d6e2f1, called
+run B here, unless another run is named. Its reports and each bench's log are in `build/signoff/NAME/`.
 Source: "extracted" is the whole converter or the core on transistors with the core's extracted netlist and
 the excitation and DAC schematics with estimated wire loads, "schematic" is the DAC and excitation schematics
 alone, "model" is the real-number model, and "routed" is the controller's routed netlist. Minimum and maximum
@@ -112,16 +112,24 @@ are over the three corners, and over the six crossings too where the crossings c
 | code at +1 pF | 912 | 934 | 958 | | extracted | convert bench, corners |
 | code error after the endpoint fit, nine values (limit 1.5) | 0 | 0.5 | 0.875 | LSB | extracted | convert bench, corners; crossings from `make crossings-convert` |
 | LSB at the comparator input | 473 | 504 | 522 | uV | extracted | detector bench, corners |
-| analog power at 10 kS/s (limit 0.6 at tt) | 0.257 | 0.343 | 0.865 | uW | extracted | convert bench, corners; crossings from `make crossings-convert` |
-| largest analog energy of a conversion | 27.5 | 33.8 | 46.5 | pJ | extracted | convert bench, corners |
-| analog idle power | 0.5 | 5.8 | 425 | nW | extracted | convert bench, corners |
-| controller power at 10 kS/s | | 0.492 | | uW | routed | flow bench, typical Liberty (1.2 V, 25 C) |
-| total power at tt (goal 1) | | 0.835 | | uW | extracted and routed | analog power plus controller power |
+| analog power at 10 kS/s (limit 0.6 at tt) | 0.257 | 0.342 | 0.865 | uW | extracted | convert bench, corners; crossings from `make crossings-convert` |
+| largest analog energy of a conversion | 27.5 | 33.7 | 46.5 | pJ | extracted | convert bench, corners |
+| conversions run again after a numerical stop | 0 | 0 | 0 | | extracted | convert, offset, drift and model benches, corners |
+| code error at tt, 1.08 V, 27 C (limit 1.5) | | 0.5 | | LSB | extracted | convert bench, low-supply configuration |
+| analog idle power | 0.3 | 5.7 | 425 | nW | extracted | leakage bench, corners, each block on its own supply |
+| controller power at 10 kS/s, Liberty corners | 0.268 | 0.268 | 0.379 | uW | routed | flow bench: typical (1.2 V, 25 C), fast 0.376 (1.32 V, -40 C), slow 0.379 (1.08 V, 125 C) |
+| controller leakage, Liberty corners | 44.8 | 44.8 | 204 | nW | routed | flow bench: typical, fast 100, slow 204 |
+| controller idle, bit clock running | 13.0 | 57.5 | 2459 | nW | routed, on transistors | controller_cells bench, corners |
+| controller idle, bit clock held | 2.4 | 44.8 | 2442 | nW | routed, on transistors | controller_cells bench, corners |
+| controller energy of one conversion | 11.8 | 15.9 | 54.5 | pJ | routed, on transistors | controller_cells bench, corners, stand-in comparator |
+| total power at tt (goal 1) | | 0.610 | | uW | extracted and routed | analog power plus controller power |
 | comparator noise, an estimate from .noise (limit 0.5) | 0.155 | 0.233 | 0.379 | LSB rms | extracted | noise bench, corners and crossings |
 | energy of one decision (comparator and detector) | 1.19 | 1.43 | 1.83 | pJ | extracted | noise bench, corners |
-| detector boundary on the nearer side (limit 0.1 or more) | 0.176 | 0.270 | 0.481 | LSB | extracted | detector bench, corners and crossings |
-| detector boundary on the farther side (limit 1 or less) | 0.199 | 0.316 | 0.551 | LSB | extracted | detector bench, corners and crossings |
-| detector boundaries over 10 mismatch samples at tt | 0.199 | | 0.481 | LSB | extracted | detector bench, mismatch configuration |
+| detector boundary on the nearer side (limit 0.1 or more) | 0.179 | 0.263 | 0.480 | LSB | extracted | detector bench, corners and crossings |
+| detector boundary on the farther side (limit 1 or less) | 0.211 | 0.317 | 0.558 | LSB | extracted | detector bench, corners and crossings |
+| detector boundaries over 10 mismatch samples at tt | 0.202 | | 0.491 | LSB | extracted | detector bench, mismatch configuration |
+| detector boundaries over 10 mismatch samples at crossing b | 0.137 | | 0.314 | LSB | extracted | detector bench, mismatch configuration |
+| nearer boundary, mean less 3 sigma of 10 mismatch samples (tt, b) | 0.049 | 0.053 | | LSB | extracted | detector bench, mismatch configuration, stretch rows |
 | offset before trim, 3 sigma of 30 mismatch samples (limit 40) | -15.2 | | +15.8 | LSB | extracted | offset bench, tt |
 | code drift from -20 to 85 C after a trim at 27 C (limit 3) | 0 | 0 | 1 | LSB | extracted | drift bench, corners at 1.2 V |
 | trim step at the sign carry | 1.000 | 1.000 | 1.000 | LSB | schematic | DAC bench, corners |
@@ -131,15 +139,21 @@ are over the three corners, and over the six crossings too where the crossings c
 | DNL, 10 mismatch samples at tt | 0.06 | | 0.75 | LSB | model | inl bench |
 | missing codes, nominal and 10 mismatch samples | 0 | 0 | 0 | codes | model | inl bench |
 | bit cycles saved by metastable-then-set | | 5.66 | | % | model | mts bench, 10,000 inputs over plus and minus 1 pF at tt |
-| saving predicted by Eq. 3-1 for the measured window of 0.59 LSB | | 5.85 | | % | model | mts bench |
-| controller setup slack, worst of slow and fast with 5% derate | | 0.124 | | ns | routed | flow bench |
-| controller hold slack, worst of slow and fast with 5% derate | | 0.116 | | ns | routed | flow bench |
+| saving predicted by Eq. 3-1 for the measured window of 0.57 LSB | | 5.65 | | % | model | mts bench |
+| controller setup slack, worst of slow and fast with 5% derate | | 0.104 | | ns | routed | flow bench |
+| controller hold slack, worst of slow and fast with 5% derate | | 0.113 | | ns | routed | flow bench |
 | controller routing violations | | 0 | | | routed | flow bench |
 | core area (comparator and detector) | | 46.95 x 101.20 | | um | layout | make core |
 
 The INL sweep steps the input in sixteenths of an LSB, so 0.06 LSB is the sweep's own resolution and the
 nominal DAC shows nothing larger. The saving equation is Eq. 3-1 of the reference thesis on power-efficient SAR
 algorithms (section 3.2.2), with alpha taken as half the measured window.
+
+Over the 10 fixed-seed mismatch samples the nearer flag boundary measured 0.202 to 0.409 LSB at tt and 0.137 to
+0.267 LSB at crossing b (ss, 1.32 V, -20 C, wcs). Every sample holds the 0.1 LSB limit, but the mean less three
+standard deviations is 0.053 LSB at tt and 0.049 LSB at b. That is the window's spread over mismatch: a part at
+its edge flags only inputs within about 0.05 LSB of the trip point, and metastable-then-set saves fewer bit
+cycles there.
 
 ## Curves
 
@@ -153,8 +167,8 @@ algorithms (section 3.2.2), with alpha taken as half the measured window.
 
 ![Layout of the comparator and detector core](cdc_core.png)
 
-`scripts/datasheet_plots.py` writes the first four from the run folders named above, and `make core` writes
-the layout picture.
+`scripts/datasheet_plots.py` writes the first four from the run folders of run B, and `make core` writes the
+layout picture.
 
 ## Application notes
 
@@ -171,13 +185,17 @@ should be held to the tolerance that the system's gain error allows.
 LSB high at its reference pressure needs trim -30. The range is -60 to +60, which covers the offset's three sigma
 of 15.8 LSB several times over.
 
-**Power.** At 10 kS/s the analog supply takes 0.343 uW at tt, 0.276 uW at ss_cold and 0.824
-uW at ff_hot, taken as the largest energy of the nine conversions plus idle leakage. Leakage dominates when hot:
-of the 425 nW idle power at ff_hot, the DAC takes 237 nW, the core 106 nW and the excitation
-81 nW (leakage bench, each block on its own supply). The controller adds 0.492 uW at the typical
-Liberty, about 49 pJ a conversion. Half of it is the registers' internal power, a quarter the clock tree and
-a tenth leakage (OpenSTA's report in the flow bench's folder). A conversion at exactly zero input ends at its first decision
-(flagged) and takes about half the energy of the others (16 pJ at tt).
+**Power.** At 10 kS/s the analog supply takes 0.342 uW at tt, 0.275 uW at ss_cold and 0.824 uW at ff_hot, taken
+as the largest energy of the nine conversions plus idle leakage. Leakage dominates when hot: of the 425 nW idle
+power at ff_hot, the DAC takes 237 nW, the core 106 nW and the excitation 81 nW (leakage bench, each block on
+its own supply). The controller adds 0.268 uW at the typical Liberty, about 27 pJ a conversion period, of which
+leakage is 4.5 pJ. The rest is spread over the logic (4.9 pJ), the trial and cycle flops (6.6 pJ), the hold-fix
+delay gates (3.0 pJ), the one clock gate on the free-running clock (2.5 pJ) and the gates behind it (OpenSTA's
+report in the flow bench's folder). The Liberty corners are not the analog corners: on the kit's standard-cell
+transistors the routed controller idles at 57 nW at tt with the bit clock running and at 2.46 uW at ff_hot, so
+under 1 uW with the controller holds at tt but not at ff_hot, where its state logic has to be switched off
+between conversions. A conversion at exactly zero input ends at its first decision (flagged) and takes about
+half the energy of the others (16 pJ at tt).
 
 **Clock and start.** The controller gates its own clock, so the bit clock can run all the time. `start` is taken
 at a rising edge while idle and ignored during a conversion. `rst_n` is asynchronous and brings every output to
@@ -185,17 +203,22 @@ its reset state at once.
 
 ## What was run and what was not
 
-Run A ran every bench of the three locked corners on the extracted core, the noise and detector benches at the
-six crossings, the detector bench over 10 mismatch samples, the offset bench over 30, the model bench at each
-corner, the model's INL over 10 mismatch samples and its saving sweep at tt, the controller's testbench and reset
-test in Icarus, the controller's cosimulation bench in ngspice, the stock OpenROAD flow, and the four planted
-faults (trim sign, layout, bridge capacitor and controller), each of which was caught. `make inl` and
-`make mts-saving` repeat the two model sweeps and add their figures to `records/`.
+Run B ran every bench of the three locked corners on the extracted core, the convert bench's rows at tt, 1.08
+V, 27 C, the noise and detector benches at the six crossings, the detector bench over 10 mismatch samples at tt
+and 10 at crossing b, the offset bench over 30, the model bench at each corner, the model's INL over 10
+mismatch samples and its saving sweep at tt, the controller's testbench and reset test in Icarus, its
+cosimulation bench in ngspice, its routed netlist on the kit's standard-cell transistors at each corner, the
+stock OpenROAD flow with power at three Liberty corners, and the five planted faults (trim sign, layout, bridge
+capacitor and two in the controller), each of which was caught. `make inl` and `make mts-saving` repeat the two
+model sweeps and add their figures to `records/`.
 
-The whole converter at the six crossings ran outside CI, by `make crossings-convert` on commit 382e247, whose tree then
-differed only in documents and the test target's core count (record in `records/crossings_convert.csv`).
+The whole converter at the six crossings ran outside CI, by `make crossings-convert` on commit 382e247, whose
+tree then differed only in documents and the test target's core count (record in
+`records/crossings_convert.csv`), and over five mismatch samples at tt by `make mc` on commit 2d6e2f1 (record
+in `records/mismatch_convert.csv`): every value converted in order, with a code error of 0.5 to 0.75 LSB and
+one conversion run again after a numerical stop.
 
-Not run: a mismatch run of the detector at the crossings, a mismatch run of the whole converter beyond the offset bench, the
-controller's power at the slow and fast Liberty, and any simulation of the drawn core with resistance (the
-extraction is capacitance only). The excitation and DAC are not drawn, so their figures carry estimated wire
+Not run: a mismatch run of the detector at crossings other than b, the whole converter at the crossings since
+the solver settings changed, and any simulation of the drawn core with resistance (the extraction is
+capacitance only). The excitation and DAC are not drawn, so their figures carry estimated wire
 loads. Noise is an estimate from .noise, because ngspice's devices are silent in a transient.
