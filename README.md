@@ -60,8 +60,12 @@ shorter than a second are missed):
 
 Benches under 0.5 core-minutes (leakage, logic, controller cosimulation) are left out of the table.
 
-Whole-converter conversions (about 125, at 40 to 50 s each) and the detector's searches are most of it. The
-history of CI's time and the cuts made so far are in `doc/failures.rst`, section Checks.
+Whole-converter conversions (about 125, at 40 to 50 s each) and the detector's searches are most of it. Three
+rounds of cuts brought a conversion from about 73 s to between 40 and 50 s (step and tolerance settings, the bit clock
+stopped after `done`), the detector's search from 29 transients to 9 to 15, and the model bench's window from 20
+to 9, while the low-supply configuration, the detector's mismatch samples at b and the controller's transistor
+bench added about 37 core-minutes. The history of CI's time and each cut with its figures are in
+`doc/failures.rst`, section Checks.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
