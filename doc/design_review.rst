@@ -312,8 +312,8 @@ supplies and are on the pending list until then.
      - The CPU of a conversion was cut by about a third (50 ns maximum step, the bit clock stopped after
        ``done``, trtol 2, vntol 1e-5), the detector's bisection was replaced by a secant on the latch growth and
        estimates from the race against the replica (9 to 15 transients for 29), and the model bench takes its
-       window from the same search. The budget is not reached yet: the clean-clone run of 2d6e2f1 took
-       190.6 core-minutes (pending).
+       window from the same search. The budget is not reached yet: clean-clone runs took 190.6 and
+       232.9 core-minutes (pending).
      - the README's table of CPU by configuration and bench from a clean-clone run of ``.ci/run``
    * - P5
      - serious

@@ -276,5 +276,6 @@ CI past its wall-time aim, then past its CPU budget
    mismatch samples (73 transients for 76 over six samples). In the same stage the convert bench's rows were
    added at tt, 1.08 V, the detector's mismatch rows at crossing b and the controller's transistor bench, about
    37 core-minutes together in that run. The clean-clone run of 2d6e2f1 then took 190.6 core-minutes (25 min 8 s
-   on 8 cores), so the budget of 150 is not met (pending). Nearly all of what is left is about 125 whole-
-   converter conversions at 45 to 55 s each (convert, offset, drift and model) and the detector's 49 searches.
+   on 8 cores) and that of 5df2eb7, with documents alone changed, 232.9 (30 min 42 s), every bench about 20%
+   dearer, so the budget of 150 is not met (pending). Nearly all of what is left is about 125 whole- converter
+   conversions at 45 to 55 s each (convert, offset, drift and model) and the detector's 49 searches.

@@ -30,9 +30,11 @@ simulations of the same netlists, and the controller's rows from its testbench i
 All figures below come from one clean-clone run of `.ci/run` on commit 2d6e2f1 (`make test`, which runs `signoff
 run` on the five configurations in `signoff/`), called run B in the datasheet. Its tables are
 `build/signoff/NAME/spec/table.md`. Every configuration ended in SIGNOFF PASS. It took 25 min 8 s on 8 cores and
-190.6 core-minutes of CPU (user plus system from `time`). That is over the project's budget of 150
-core-minutes, so the budget stays on the pending list. On 2 cores the run would take about 95 minutes, inside
-the 120 minutes that a CI run may last, with less margin than the budget keeps. The CPU by configuration and
+190.6 core-minutes of CPU (user plus system from `time`). A second clean-clone run, on 5df2eb7, whose tree
+differed only in documents, also passed every configuration and took 30 min 42 s and 232.9 core-minutes: every
+bench took about 20% more CPU than in the first, so the figure follows the state of the machine as well as the
+benches. Both are over the project's budget of 150 core-minutes, so the budget stays on the pending list. On 2
+cores such a run would take 95 to 117 minutes, at the edge of the 120 minutes that a CI run may last. The CPU by configuration and
 bench, sampled from `/proc` during the same run by `scripts/cpu_by_bench.py` (a lower bound, since processes
 shorter than a second are missed):
 
