@@ -34,9 +34,9 @@ run` on the five configurations in `signoff/`), called run B in the datasheet. I
 differed only in documents, also passed every configuration and took 30 min 42 s and 232.9 core-minutes: every
 bench took about 20% more CPU than in the first, so the figure follows the state of the machine as well as the
 benches. Both are over the project's budget of 150 core-minutes, so the budget stays on the pending list. On 2
-cores such a run would take 95 to 117 minutes, at the edge of the 120 minutes that a CI run may last. The CPU by configuration and
-bench, sampled from `/proc` during the same run by `scripts/cpu_by_bench.py` (a lower bound, since processes
-shorter than a second are missed):
+cores such a run would take 95 to 117 minutes, at the edge of the 120 minutes that a CI run may last. The CPU by
+configuration and bench, sampled from `/proc` during the first run by `scripts/cpu_by_bench.py` (a lower bound,
+since processes shorter than a second are missed):
 
 | configuration | bench | core-minutes | each corner or sample |
 |---|---|---|---|
