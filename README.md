@@ -159,11 +159,11 @@ reference thesis on power-efficient SAR algorithms, section 3.2.2, Eq. 3-1, for 
 the model's fit measured at tt). `make inl` and `make mts-saving`
 repeat these and add them to `records/`.
 
-The whole converter was also run at the six crossings, outside CI (`make crossings-convert` on commit 382e247,
-whose tree then differed only in documents and the test target's core count, recorded in
-`records/crossings_convert.csv`): every value converted in order, and the code error after the endpoint fit was
-0.5 to 0.875 LSB against the 1.5 LSB limit, the worst at c to f. Analog power at 10 kS/s there was 0.257 to 0.865
-uW, the highest at d (ff, 1.32 V, 85 C).
+The whole converter was also run at the six crossings, outside CI (`make crossings-convert` on commit 5df2eb7,
+with the conversion settings and the controller of this run, recorded in `records/crossings_convert.csv`): every
+value converted in order, none was run again, and the code error after the endpoint fit was 0.5 to 0.875 LSB
+against the 1.5 LSB limit, the worst at c to f, as on 382e247 before the changes. Analog power at 10 kS/s there
+was 0.257 to 0.865 uW, the highest at d (ff, 1.32 V, 85 C).
 
 The controller has one clock gate at the `clk` pin and nothing else on the free-running clock, and behind it
 gates for the sequence, the count, the search, each pair of trial bits and the result, so that a trial bit is

@@ -212,13 +212,13 @@ stock OpenROAD flow with power at three Liberty corners, and the five planted fa
 capacitor and two in the controller), each of which was caught. `make inl` and `make mts-saving` repeat the two
 model sweeps and add their figures to `records/`.
 
-The whole converter at the six crossings ran outside CI, by `make crossings-convert` on commit 382e247, whose
-tree then differed only in documents and the test target's core count (record in
-`records/crossings_convert.csv`), and over five mismatch samples at tt by `make mc` on commit 2d6e2f1 (record
-in `records/mismatch_convert.csv`): every value converted in order, with a code error of 0.5 to 0.75 LSB and
-one conversion run again after a numerical stop.
+The whole converter at the six crossings ran outside CI, by `make crossings-convert` on commit 5df2eb7 (record
+in `records/crossings_convert.csv`, which also holds the run on 382e247 before this stage's changes): every
+value converted in order with none run again, a code error of 0.5 to 0.875 LSB and 0.257 to 0.865 uW. The whole
+converter also ran over five mismatch samples at tt, by `make mc` on commit 2d6e2f1 (record in
+`records/mismatch_convert.csv`): every value converted in order, with a code error of 0.5 to 0.75 LSB and one
+conversion run again after a numerical stop.
 
-Not run: a mismatch run of the detector at crossings other than b, the whole converter at the crossings since
-the solver settings changed, and any simulation of the drawn core with resistance (the extraction is
-capacitance only). The excitation and DAC are not drawn, so their figures carry estimated wire
-loads. Noise is an estimate from .noise, because ngspice's devices are silent in a transient.
+Not run: a mismatch run of the detector at crossings other than b, and any simulation of the drawn core with
+resistance (the extraction is capacitance only). The excitation and DAC are not drawn, so their figures carry
+estimated wire loads. Noise is an estimate from .noise, because ngspice's devices are silent in a transient.
