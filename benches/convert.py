@@ -27,10 +27,7 @@ def main():
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     rows = converter.run_side_by_side(folder, "conversions", header, netlist_path, RUNS, JOBS)
 
-    with open(folder / "convert.tab", "w") as out:
-        out.write(" ".join(convert.COLUMNS) + "\n")
-        for row in rows:
-            out.write(" ".join(f"{row[name]:.10g}" for name in convert.COLUMNS) + "\n")
+    table.write(folder / "convert.tab", convert.COLUMNS, rows)
     convert.main(folder)
     print(f"retries = {converter.retries(rows)}")
 

@@ -19,10 +19,7 @@ def main():
     rows = converter.run(folder, "offset at zero sensor difference and trim 0", header, os.environ["SIGNOFF_NETLIST"],
                          [(0, 0)])
 
-    with open(folder / "convert.tab", "w") as out:
-        out.write(" ".join(convert.COLUMNS) + "\n")
-        for row in rows:
-            out.write(" ".join(f"{row[name]:.10g}" for name in convert.COLUMNS) + "\n")
+    table.write(folder / "convert.tab", convert.COLUMNS, rows)
     offset.main(folder)
     print(f"retries = {converter.retries(rows)}")
 

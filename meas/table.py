@@ -32,3 +32,11 @@ def read(path, columns):
     if not rows:
         raise TableError(f"{path}: no rows")
     return rows
+
+
+def write(path, columns, rows):
+    """A whitespace table that read() takes back: the column names, then each row's values in that order."""
+    with open(path, "w") as out:
+        out.write(" ".join(columns) + "\n")
+        for row in rows:
+            out.write(" ".join(f"{row[name]:.10g}" for name in columns) + "\n")

@@ -116,3 +116,10 @@ def test_main_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "function_faults = 0" in out
     assert "error_max_lsb = 0" in out
+
+
+def test_written_table_reads_back(tmp_path):
+    rows = [{name: float(index + position) for position, name in enumerate(convert.COLUMNS)} for index in range(3)]
+    rows[1]["charge_c"] = -2.74039e-11
+    table.write(tmp_path / "convert.tab", convert.COLUMNS, rows)
+    assert table.read(tmp_path / "convert.tab", convert.COLUMNS) == rows
