@@ -31,11 +31,11 @@ mc: cosim core
 	python3 scripts/record.py convert $(MC_OUT) records/mismatch_convert.csv --status $$status; \
 	python3 scripts/conversions.py $(MC_OUT) && exit $$status
 
-# model fitted to block benches and compared with transistors at one corner
+# model fitted to block benches at one corner and compared with the convert bench's conversions there
 CORNER ?= tt
 .PHONY: model inl mts-saving crossings-convert
 model: cosim core
-	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)
+	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)
 
 # long model sweeps, each added to its record in records/ with the commit, pass or fail
 inl: core
@@ -55,27 +55,36 @@ crossings-convert: cosim core
 # the project's own tests, the list of what is not met or not built yet, then every sign-off check
 # on each configuration in signoff/
 #
-# The five runs go side by side, the converter on every core and the four smaller ones on one to
-# three more, so that the detector's long mismatch samples and crossings start at once and the
-# smaller runs fill the cores that the converter's longest benches leave idle. Each run's report
-# is printed whole once all have ended, and any run that fails fails the target.
+# On 8 cores or more the five runs go side by side, the converter on every core and the four
+# smaller ones on one to three more, so that the detector's long mismatch samples and crossings
+# start at once and the smaller runs fill the cores that the converter's longest benches leave
+# idle. On fewer cores they run one after another on every core, because five runs side by side
+# there would stretch a bench's corner past its time limit. Each run's report is printed whole
+# once all have ended, and any run that fails fails the target.
 RUNS := build/runs
 SIGNOFF_RUNS := cdc_core noowattcapsar_crossings noowattcapsar_mismatch noowattcapsar_low_supply noowattcapsar
+CORES ?= $(shell nproc)
 test: cosim core
 	python3 -m pytest -q tests
 	@echo "signoff/pending: not met or not built yet"
 	@cat signoff/pending
 	rm -rf $(RUNS)
 	mkdir -p $(RUNS)
-	{ signoff run -j 1 signoff/cdc_core.toml > $(RUNS)/cdc_core.log 2>&1; echo $$? > $(RUNS)/cdc_core.status; } & \
-	{ signoff run -j 3 signoff/noowattcapsar_crossings.toml > $(RUNS)/noowattcapsar_crossings.log 2>&1; \
-	  echo $$? > $(RUNS)/noowattcapsar_crossings.status; } & \
-	{ signoff run -j 4 signoff/noowattcapsar_mismatch.toml > $(RUNS)/noowattcapsar_mismatch.log 2>&1; \
-	  echo $$? > $(RUNS)/noowattcapsar_mismatch.status; } & \
-	{ signoff run -j 1 signoff/noowattcapsar_low_supply.toml > $(RUNS)/noowattcapsar_low_supply.log 2>&1; \
-	  echo $$? > $(RUNS)/noowattcapsar_low_supply.status; } & \
-	{ signoff run $(CONFIG) > $(RUNS)/noowattcapsar.log 2>&1; echo $$? > $(RUNS)/noowattcapsar.status; } & \
-	wait
+	if [ $(CORES) -ge 8 ]; then \
+	  { signoff run -j 1 signoff/cdc_core.toml > $(RUNS)/cdc_core.log 2>&1; echo $$? > $(RUNS)/cdc_core.status; } & \
+	  { signoff run -j 3 signoff/noowattcapsar_crossings.toml > $(RUNS)/noowattcapsar_crossings.log 2>&1; \
+	    echo $$? > $(RUNS)/noowattcapsar_crossings.status; } & \
+	  { signoff run -j 4 signoff/noowattcapsar_mismatch.toml > $(RUNS)/noowattcapsar_mismatch.log 2>&1; \
+	    echo $$? > $(RUNS)/noowattcapsar_mismatch.status; } & \
+	  { signoff run -j 1 signoff/noowattcapsar_low_supply.toml > $(RUNS)/noowattcapsar_low_supply.log 2>&1; \
+	    echo $$? > $(RUNS)/noowattcapsar_low_supply.status; } & \
+	  { signoff run $(CONFIG) > $(RUNS)/noowattcapsar.log 2>&1; echo $$? > $(RUNS)/noowattcapsar.status; } & \
+	  wait; \
+	else \
+	  for run in $(SIGNOFF_RUNS); do \
+	    signoff run -j $(CORES) signoff/$$run.toml > $(RUNS)/$$run.log 2>&1; echo $$? > $(RUNS)/$$run.status; \
+	  done; \
+	fi
 	@status=0; for run in $(SIGNOFF_RUNS); do \
 		echo "==== signoff run: $$run (exit $$(cat $(RUNS)/$$run.status))"; cat $(RUNS)/$$run.log; \
 		test "$$(cat $(RUNS)/$$run.status)" = 0 || status=1; \

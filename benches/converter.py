@@ -1,6 +1,6 @@
 """Conversions of the whole converter on transistors, one list of runs to an ngspice process.
 
-The convert, offset, drift and model benches use it. Each run() writes a deck of its own in its own
+The convert, offset and drift benches use it. Each run() writes a deck of its own in its own
 folder: the corner's header, the netlist that signoff supplies, the fixture of benches/converter.inc
 with its includes written in, and benches/conversions.ng, which converts each run in turn and appends
 a row to convert.tab. The call reads that table back and fails on any ngspice error or on rows other
@@ -41,8 +41,11 @@ class ConversionError(RuntimeError):
     pass
 
 
-def deck(title, header, netlist_path, runs, setting=None):
-    """Deck text that converts runs, a list of (sensor difference in pF, trim), in order."""
+def deck(title, header, netlist_path, runs, setting=None, code_only=False):
+    """Deck text that converts runs, a list of (sensor difference in pF, trim), in order.
+
+    With code_only each transient ends once the code is taken, and the table has no charge or idle current.
+    """
     setting = setting or {}
     values = " ".join(f"{value:g}" for value, _ in runs)
     trims = " ".join(f"{trim:g}" for _, trim in runs)
@@ -56,6 +59,8 @@ def deck(title, header, netlist_path, runs, setting=None):
         lines.append(f".option {setting['options']}")
     lines += [".control", f"set values = ( {values} )", f"set trims = ( {trims} )"]
     lines += [f"set {name} = {setting[name]}" for name in ("max_step", "xtrtol") if name in setting]
+    if code_only:
+        lines.append("set code_only")
     lines += [f"source {ROOT}/benches/conversions.ng", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -68,13 +73,13 @@ def stopped_runs(folder):
     return [(row["d_pf"], row["trim"]) for row in table.read(path, STOPPED_COLUMNS)]
 
 
-def attempt(folder, title, header, netlist_path, runs, setting=None):
+def attempt(folder, title, header, netlist_path, runs, setting=None, code_only=False):
     """Finished rows and stopped runs of one ngspice process in folder, each in the order of runs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("convert.tab", "stopped.tab"):
         (folder / name).unlink(missing_ok=True)
-    (folder / "convert.sp").write_text(deck(title, header, netlist_path, runs, setting))
+    (folder / "convert.sp").write_text(deck(title, header, netlist_path, runs, setting, code_only))
     done = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "convert.log").write_text(log)
@@ -91,14 +96,15 @@ def attempt(folder, title, header, netlist_path, runs, setting=None):
     if stopped and not failures:
         raise ConversionError(f"{title} stopped short with no numerical failure in its log, see {folder}")
 
-    rows = table.read(folder / "convert.tab", convert.COLUMNS) if len(stopped) < len(runs) else []
+    columns = convert.CODE_COLUMNS if code_only else convert.COLUMNS
+    rows = table.read(folder / "convert.tab", columns) if len(stopped) < len(runs) else []
     found = [(row["d_pf"], row["trim"]) for row in rows]
     if sorted(found + stopped) != sorted(asked) or found != [run for run in asked if run in found]:
         raise ConversionError(f"{title} wrote the runs {found} and stopped {stopped}, not {asked}; see {folder}")
     return rows, stopped
 
 
-def run(folder, title, header, netlist_path, runs):
+def run(folder, title, header, netlist_path, runs, code_only=False):
     """Rows of convert.tab, one a run in the order given, each with its retries; retries go to folder/retryN."""
     asked = [(float(value), float(trim)) for value, trim in runs]
     if len(set(asked)) != len(asked):
@@ -108,7 +114,7 @@ def run(folder, title, header, netlist_path, runs):
     for retries, setting in enumerate(SETTINGS):
         where = Path(folder) if retries == 0 else Path(folder) / f"retry{retries}"
         label = title if retries == 0 else f"{title}, retry {retries}"
-        rows, stopped = attempt(where, label, header, netlist_path, pending, setting)
+        rows, stopped = attempt(where, label, header, netlist_path, pending, setting, code_only)
         for row in rows:
             finished[(row["d_pf"], row["trim"])] = {**row, "retries": retries}
         pending = [(value, trim) for value, trim in pending if (float(value), float(trim)) in stopped]
@@ -123,14 +129,15 @@ def retries(rows):
     return sum(int(row["retries"]) for row in rows)
 
 
-def run_side_by_side(folder, title, header, netlist_path, runs, jobs):
+def run_side_by_side(folder, title, header, netlist_path, runs, jobs, code_only=False):
     """Rows for runs in the order given, split into jobs ngspice processes that run at once in folder/partN."""
     if not 1 <= jobs <= len(runs):
         raise ConversionError(f"{len(runs)} runs cannot be split into {jobs} processes")
     groups = [runs[index::jobs] for index in range(jobs)]
     rows = [None] * len(runs)
     with ThreadPoolExecutor(jobs) as pool:
-        parts = [pool.submit(run, Path(folder) / f"part{index}", f"{title}, part {index}", header, netlist_path, group)
+        parts = [pool.submit(run, Path(folder) / f"part{index}", f"{title}, part {index}", header, netlist_path, group,
+                             code_only)
                  for index, group in enumerate(groups)]
         for index, part in enumerate(parts):
             rows[index::jobs] = part.result()

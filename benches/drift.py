@@ -29,7 +29,7 @@ def convert_at(temperature, runs, name):
         raise RuntimeError("the corner header has no single .temp line to set")
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     rows = converter.run_side_by_side(folder, f"drift run at {temperature} C", header, os.environ["SIGNOFF_NETLIST"],
-                                      runs, len(runs))
+                                      runs, len(runs), code_only=True)
     if convert.faults(rows):
         raise RuntimeError(f"a conversion at {temperature} C did not finish; see {folder}")
     return rows

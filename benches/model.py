@@ -1,22 +1,17 @@
-#!/usr/bin/env python3
-"""Model bench: fits the real-number model to block simulations at one corner and compares it with transistors."""
+"""Real-number model fitted to block simulations at one corner, for the convert, inl and mts benches."""
 
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import converter  # noqa: E402
 import detector  # noqa: E402
-from meas import model, netlist, search, table  # noqa: E402
-
-VALUES_PF = (-1, -0.75, -0.5, -0.25, 0, 0.25, 0.5, 0.75, 1)
-TRIM_ENDS = (-60, 60)
+from meas import model, netlist, search  # noqa: E402
+from meas.convert import TRIM_ENDS, VALUES_PF  # noqa: E402
 FIT_SENSORS_PF = (-1, 1)
 # Near the balance codes of -1 and +1 pF, both sense nodes sit near the same level, as they do at
 # the end of a conversion. A fit at code 512 puts them 0.2 V apart, where the input pair's gate
@@ -27,11 +22,6 @@ BALANCE_TOLERANCE = 2
 TRIM_FIT = 60
 
 DECISION_NS = 5.0
-
-# ngspice processes side by side: the window search keeps one busy, and the other three take the fit,
-# the noise bench and the nine conversions in turn. The model's rows run last in a whole run, when
-# every core is busy, so its longest chain is kept short.
-JOBS = 4
 
 # Static frame, with the controller's timing: reset opens at 1 us and excite rises half a bit cycle
 # later. From 2.5 us the code steps through each bit toggled from 512 and back, 0.5 us a step, then
@@ -231,12 +221,6 @@ class Corner:
             codes = found
         raise search.SearchError(f"the balance codes moved again, to {codes}")
 
-    def conversion(self, index, difference):
-        """One transistor conversion of the whole converter, in its own ngspice process."""
-        rows = converter.run(self.folder / f"convert{index}", f"conversion at {difference} pF",
-                             Path(self.header).read_text(), self.netlist, [(difference, 0)])
-        return rows[0]
-
     def noise(self):
         """Input-referred noise in V, from the noise bench run in its own folder."""
         folder = self.folder / "noise"
@@ -255,19 +239,12 @@ class Corner:
         return found["trip"], found["below"], found["above"]
 
 
-def main():
-    corner = Corner()
+def compare(corner, levels, noise, window, transistor):
+    """Fits the model's parameters, runs it on the nine values and both trim ends, and prints it beside transistors.
 
-    # block benches and transistor conversions side by side
-    with ThreadPoolExecutor(JOBS) as pool:
-        window = pool.submit(corner.window)
-        levels = pool.submit(corner.levels)
-        noise = pool.submit(corner.noise)
-        conversions = [pool.submit(corner.conversion, index, value) for index, value in enumerate(VALUES_PF)]
-        levels, noise, (trip, below, above) = levels.result(), noise.result(), window.result()
-        transistor = [job.result() for job in conversions]
-
-    # parameters, each with its source
+    transistor holds the convert bench's rows of the nine values at trim 0, in the order of VALUES_PF.
+    """
+    trip, below, above = window
     parameters = fit_parameters(levels, corner.vdd)
     trip_v = model.differential(parameters, trip * 1e12)
     parameters["trip_v"] = trip_v
@@ -288,7 +265,7 @@ def main():
     path = corner.folder / "model_parameters.txt"
     model.write_parameters(path, parameters, notes)
 
-    # the model on the nine values and both trim ends, without noise like the transistor transients
+    # without noise, like the transistor transients
     inputs = [(*model.sensor_pair(value), 0, corner.vdd) for value in VALUES_PF]
     inputs += [(*model.sensor_pair(0), trim, corner.vdd) for trim in TRIM_ENDS]
     rows = model.run(corner.folder / "icarus", path, inputs)
@@ -307,12 +284,3 @@ def main():
     print(f"trim_shift_low_lsb = {rows[-2][0] - zero}")
     print(f"trim_shift_high_lsb = {rows[-1][0] - zero}")
     print(f"agreement_lsb = {model.agreement(model_codes, transistor_codes)}")
-    print(f"retries = {converter.retries(transistor)}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (search.SearchError, converter.ConversionError, model.ModelError, table.TableError, ValueError, KeyError, OSError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)

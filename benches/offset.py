@@ -17,9 +17,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     rows = converter.run(folder, "offset at zero sensor difference and trim 0", header, os.environ["SIGNOFF_NETLIST"],
-                         [(0, 0)])
+                         [(0, 0)], code_only=True)
 
-    table.write(folder / "convert.tab", convert.COLUMNS, rows)
+    table.write(folder / "convert.tab", convert.CODE_COLUMNS, rows)
     offset.main(folder)
     print(f"retries = {converter.retries(rows)}")
 

@@ -17,7 +17,7 @@ def offset_lsb(rows):
 
 
 def main(folder):
-    rows = table.read(os.path.join(folder, "convert.tab"), convert.COLUMNS)
+    rows = table.read(os.path.join(folder, "convert.tab"), convert.CODE_COLUMNS)
     print(f"offset_lsb = {offset_lsb(rows):.6g}")
 
 

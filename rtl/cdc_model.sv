@@ -6,7 +6,7 @@
 // nodes against its trip point with Gaussian noise, and the detector flags a decision whose input
 // lies inside its measured window, which may be wider on one side of the trip point than the other.
 //
-// Every parameter comes from a file named by the plusarg params=FILE, written by the model bench
+// Every parameter comes from a file named by the plusarg params=FILE, written by the convert bench
 // at one corner, with its unit in its name. Capacitances are in pF referred to the sense node,
 // and the sensor pair comes in as two reals in pF.
 

@@ -1,14 +1,8 @@
-// SAR controller with metastable-then-set for the capacitance converter.
-//
-// A start taken while idle runs one conversion of 13 bit cycles: two to sample, ten trial bits
-// and one to hand over the result, when done rises and stays high until the next start is taken.
-// When the detector flags a decision, the trial code stands as the result and neither the DAC
-// nor the comparator moves again, but done still comes at cycle 12. One clock gate at the clk pin
-// stops everything while idle, and behind it only the lowest bit of the cycle count is clocked on
-// every cycle. The upper count bits, the sequence flags, the trial bits in pairs and the result
-// registers are clocked through gates of their own, only on the edges where they can change. The
-// decision count is not stored: a flagged result's lowest set bit is the bit that was being tried,
-// so the count follows from code and mts.
+// SAR controller with metastable-then-set for the capacitance converter. A start taken while idle
+// runs one conversion of 13 bit cycles: two to sample, ten trial bits and one to hand over the
+// code with done. When the detector flags a decision, the trial code stands as the result and the
+// rest of the conversion is gated off, and every register is clocked only on the edges where it
+// can change.
 
 module sar_controller (
   input  logic       clk,

@@ -128,7 +128,7 @@ def linearity(run, out):
 
 def parameters(run, corner):
     found = {}
-    for line in (run / "spec" / "model" / corner / "model_parameters.txt").read_text().splitlines():
+    for line in (run / "spec" / "convert" / corner / "model_parameters.txt").read_text().splitlines():
         if line and not line.startswith("#"):
             name, value = line.split("=")
             found[name.strip()] = float(value)

@@ -123,3 +123,16 @@ def test_written_table_reads_back(tmp_path):
     rows[1]["charge_c"] = -2.74039e-11
     table.write(tmp_path / "convert.tab", convert.COLUMNS, rows)
     assert table.read(tmp_path / "convert.tab", convert.COLUMNS) == rows
+
+
+def test_codes_alone_give_no_energy_figures(tmp_path):
+    lines = [" ".join(convert.CODE_COLUMNS)]
+    lines += [f"{-1 + 0.25 * index} 0 {code} 1 10 0 13e-6 1.2" for index, code in enumerate(IDEAL)]
+    path = tmp_path / "convert.tab"
+    path.write_text("\n".join(lines) + "\n")
+    rows = table.read(path, convert.CODE_COLUMNS)
+    figures = convert.summary(rows)
+    assert figures["function_faults"] == 2
+    printed = convert.report(rows, figures)
+    assert "error_max_lsb = 0" in printed
+    assert not any(name in printed for name in convert.ENERGY_FIGURES)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import converter  # noqa: E402
 
 
-def fake_run(folder, title, header, netlist_path, runs):
+def fake_run(folder, title, header, netlist_path, runs, code_only=False):
     """Stands in for one ngspice process: a row for each run, carrying the folder it ran in."""
     return [{"d_pf": float(value), "trim": float(trim), "folder": Path(folder).name} for value, trim in runs]
 
