@@ -15,6 +15,7 @@ from meas import netlist, search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SENSOR = ROOT / "benches" / "sensor.inc"
+DAC_NETWORK = ROOT / "benches" / "dac_network.inc"
 
 # One frame: reset opens at 300 ns, excite at 400 ns, one latch pulse from 500 to 560 ns at code
 # 512, then code 513 from 560 ns so that the same run measures the LSB at the comparator. Only the
@@ -23,6 +24,7 @@ DECK = """\
 detector window, one latch pulse at code 512
 .include {header}
 .include {netlist}
+.include {dac_network}
 {core}
 .param dsens={dsens}
 
@@ -48,7 +50,7 @@ Rdac0 dac0_src dac0 1k
 
 Xexcitation avdd 0 reset excite drive_p drive_n sense_p sense_n excitation
 Xdac avdd 0 reset excite dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sense_p sense_n dac
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sense_p sense_n dac_network
 Xcore avdd 0 latch {drop_net} sense_p sense_n decision meta cdc_core
 
 * controller input load
@@ -210,8 +212,9 @@ class Bench:
         stop = "720n" if lsb else "557n"
 
         decks = [(max_step, netlist.probe(DECK.format(
-            header=self.header, netlist=self.netlist, core=self.core, sensor=SENSOR, dsens=f"{dsens:.6e}",
-            low_inputs=low, drop=drop, drop_net=drop_net, max_step=max_step, steps=breakpoints(self.regen_ns),
+            header=self.header, netlist=self.netlist, core=self.core, sensor=SENSOR, dac_network=DAC_NETWORK,
+            dsens=f"{dsens:.6e}", low_inputs=low, drop=drop, drop_net=drop_net, max_step=max_step,
+            steps=breakpoints(self.regen_ns),
             saved=saved, half_supply=half_supply, stop=stop, measures="\n".join(measures)), self.netlist_text))
             for max_step in MAX_STEPS]
         found = search.simulate(self.folder, name, decks, names, optional)

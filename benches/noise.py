@@ -14,6 +14,7 @@ from meas import netlist, noise, power, search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SENSOR = ROOT / "benches" / "sensor.inc"
+DAC_NETWORK = ROOT / "benches" / "dac_network.inc"
 
 # A run that stops with 'timestep too small' is repeated once with a shorter maximum step: 1 ns for
 # the frame, and a quarter of the first step for the short trip runs, which already take 0.2 ns.
@@ -38,6 +39,7 @@ FRAME = """\
 comparator noise frame on the sense-node network
 .include {header}
 .include {netlist}
+.include {dac_network}
 {core}
 .param dsens=0
 
@@ -62,7 +64,7 @@ Rdac0 dac0_src dac0 1k
 
 Xexcitation avdd 0 reset excite drive_p drive_n sense_p sense_n excitation
 Xdac avdd 0 reset excite dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sense_p sense_n dac
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sense_p sense_n dac_network
 Vcore_meter core_supply avdd 0
 Xcore core_supply 0 latch drop sense_p sense_n decision meta cdc_core
 
@@ -233,7 +235,7 @@ class Bench:
     def frame(self):
         low = "\n".join(f"V{name} {name}_src 0 0\nR{name} {name}_src {name} 1k" for name in LOW_INPUTS)
         deck = FRAME.format(header=self.header, netlist=self.netlist, core=self.core, sensor=SENSOR,
-                            low_inputs=low, release_level=f"{0.9 * self.vdd:.4f}",
+                            dac_network=DAC_NETWORK, low_inputs=low, release_level=f"{0.9 * self.vdd:.4f}",
                             half_supply=f"{self.vdd / 2:.4f}", decision_start=DECISION_WINDOW[0],
                             decision_stop=DECISION_WINDOW[1], idle_start=IDLE_WINDOW[0], idle_stop=IDLE_WINDOW[1],
                             max_step="{max_step}")
