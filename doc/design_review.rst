@@ -312,9 +312,11 @@ supplies and are on the pending list until then.
      - The CPU of a conversion was cut by about a third (50 ns maximum step, the bit clock stopped after
        ``done``, trtol 2, vntol 1e-5), the detector's bisection was replaced by a secant on the latch growth and
        estimates from the race against the replica (9 to 15 transients for 29), and the model bench takes its
-       window from the same search. The budget is not reached yet: clean-clone runs took 190.6 and
-       232.9 core-minutes (pending).
-     - the README's table of CPU by configuration and bench from a clean-clone run of ``.ci/run``
+       window from the same search. Clean-clone runs then took 190.6 and 232.9 core-minutes. The next stage
+       folded the model bench into the convert bench, so the nine values are converted once a corner, and ran
+       the detector and noise benches on a stand-in of the DAC's network with 44 MOS in place of 204.
+     - the README's table of CPU by configuration and bench, each against its target, from a clean-clone run of
+       ``.ci/run``
    * - P5
      - serious
      - The trial register changes on three edges, not two, because it returns to mid code at the edge that ends

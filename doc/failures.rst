@@ -279,3 +279,128 @@ CI past its wall-time aim, then past its CPU budget
    on 8 cores) and that of 5df2eb7, with documents alone changed, 232.9 (30 min 42 s), every bench about 20%
    dearer, so the budget of 150 is not met (pending). Nearly all of what is left is about 125 whole- converter
    conversions at 45 to 55 s each (convert, offset, drift and model) and the detector's 49 searches.
+
+Model bench converting the convert bench's nine values again
+   Run B spent 28.3 core-minutes on the model bench, which fitted the model at each corner and then converted
+   the nine values on transistors that the convert bench had just converted in the same run. The convert bench
+   now runs the fit's static levels, the window search and the noise bench beside its own eleven conversions
+   and compares the model with those, so the model bench is gone and the agreement row reads
+   ``convert.agreement_lsb``. At tt on one machine with no other load, the old model and convert benches took
+   8.6 and 6.2 core-minutes and the new convert bench 10.4, with the same codes, the same fitted parameters
+   and the same agreement of 1 LSB (``signoff sim`` of each bench on 54f4a23 and on this change, before the
+   detector's stand-in below).
+
+Conversions that ran on after their code was taken
+   The offset and drift benches and the low-supply configuration read only the code, yet each conversion ran on
+   to 19 us for the convert bench's charge and idle windows. They now end at 14.1 us, half a microsecond after
+   ``done``, and their tables have no charge or idle current. One conversion at 0.25 pF and tt took 33.4 s of
+   CPU against 34.8 s before (4%), with the same code, decisions and flag. At 0 pF a nominal conversion ends on
+   its first, flagged decision, and it took 12.8 s against 12.2 s, no saving within the machine's scatter.
+
+Whole DAC in the detector and noise benches
+   The detector bench's transients and the noise bench's frame simulated the whole DAC (204 MOS) beside the
+   excitation (32) and the extracted core (129), although the DAC sits at code 512 and trim 0 there and only dac0
+   steps. Both now instantiate ``dac_network`` from ``benches/dac_network.inc`` in its place, with the same ports.
+   It keeps every unit capacitor and both bridge capacitors in the order of ``dac``, the wire loads on the sense
+   and LSB nodes, the reset, excite and dac0 input buffers, the LSB-node reset switches, and the dac0 gates of both
+   sides. At this code every other bottom plate rests on a rail or moves once at excite, and a simulation of the
+   whole DAC agreed with the netlist on which. On sense_p dac9 falls, dac8, dac7 and dac5 rise and dac6 rests high.
+   On sense_n dac9 rests high, dac8, dac7 and dac5 rest low and dac6 falls. On lsb_p dac4 to dac1 and trim6 rise
+   and trim5 to trim0 rest low, and on lsb_n trim5 to trim0 rise while dac4 to dac1 and trim6 rest low. The plates
+   of each such group share one driver, 44 MOS in all. A transient of the detector bench and the noise bench's
+   frame now simulate 205 MOS instead of 365. The noise bench's 33 trip decks and its ``.noise`` deck simulate the
+   core alone (129 MOS), as before. ``tests/test_dac_network.py`` reads both netlists, finds from the transistors
+   what each bottom plate does at this code, and checks the capacitance on each node group by group within 0.1%.
+
+   Three things had to be kept that the plain reading leaves out. Tying the resting plates straight to the rails
+   moved the sense-node difference at code 512 by 2.5 uV (0.005 LSB) at tt, nearly all of it before excite, because
+   the drivers' on-resistance sets how the charge divides while the reset switches open. One transistor of the
+   drivers' summed width on each resting group brought that to 0.14 uV. The lower transistor of the p-side dac9
+   gate takes its gate from the n-side dac9 plate, which sensor drive kicks 0.17 V above avdd at excite. A single
+   pull-down sized at tt therefore fell 0.24 ns late at crossing f and 0.14 ns early at ff_hot, and the stand-in
+   now keeps that series pair with the same gate, so the edge stays within 15 ps of the DAC's at tt, ss_cold,
+   ff_hot and f. The other moving groups have one inverter each, sized so that the group is halfway within 10 ps of
+   the charge-weighted mean of its plates at tt and within 70 ps at the other three, and 48 fF and 3 fF on
+   excite_inv and excite_buf stand for the gates left out. Last, the mismatch runs load the kit's ``_mismatch``
+   capacitor sections, so every unit of the DAC draws its own 1%/sqrt(area) factor, and ngspice draws mismatch in
+   netlist order, even for lines in a false ``.if`` branch. A stand-in with fewer draws would give the units and
+   the core other values under the same seed. The stand-in keeps the units as single instances in the DAC's order
+   and lists the 160 transistors that it leaves out in a branch that is never built. With a mismatch seed at tt the
+   sense-node difference at code 512 came out at -442.36 uV with the DAC and -442.12 uV with the stand-in. Lumping
+   each group into one capacitor of the same area and edge would have saved another 1 s of 5.5 s in a transient,
+   but with other draws, so it was not done.
+
+   The old figures come from a worktree of 54f4a23 and the new ones from the working tree with the stand-in, on
+   2fdcec4 (the earlier copy of 3c60142), whose changes do not reach these two benches. Each was run from the tree's root as ``signoff sim
+   signoff/noowattcapsar.toml detector --corner tt --out build/v/det_tt`` (likewise for ``noise``, ``ss_cold`` and
+   ``ff_hot``), ``signoff sim signoff/noowattcapsar_crossings.toml detector --corner a --out build/v/det_a``
+   (likewise for ``noise`` and b to f) and ``signoff sim signoff/noowattcapsar_mismatch.toml detector --corner b
+   --samples 10 -j 1 --out build/v/det_mm_b``. Every trip point lies within 0.0054 LSB of the old one and every
+   flag boundary within 0.0172 LSB, inside the search's resolution of 0.008 and 0.02 LSB. Where a boundary moved by
+   more than 0.005 LSB, the old and new searches had closed on it from different sides, and in every case the two
+   final brackets share an interval. The detector's LSB agrees within 0.02 uV except at crossing f, where it is
+   0.35 uV (0.07%) lower and the trip point 0.005 LSB lower. At f the sense nodes still move by 20 uV in the last 4
+   ns before the latch pulse, and the two networks already differ by 2 uV before excite. A 1 ns maximum step alone
+   moves the old LSB at f by 3.4 uV. The noise figure agrees within 0.0002 LSB rms and 0.06 uV at every corner, and
+   its LSB within the 0.1 uV that it prints.
+
+   ============  ===============  =================  ===============  ===============  ==========  ========
+   Detector      LSB (uV)         Trip (LSB)         Below (LSB)      Above (LSB)      Transients  CPU (s)
+   ============  ===============  =================  ===============  ===============  ==========  ========
+   tt            503.50 / 503.50  -0.2848 / -0.2833  0.2627 / 0.2631  0.3169 / 0.3188  9 / 9       107 / 48
+   ss_cold       473.31 / 473.32  -0.2125 / -0.2132  0.3613 / 0.3612  0.3905 / 0.3905  11 / 11     107 / 59
+   ff_hot        522.17 / 522.16  -0.5255 / -0.5238  0.2752 / 0.2753  0.3736 / 0.3741  11 / 11     97 / 57
+   a             426.82 / 426.82  -0.5773 / -0.5763  0.4251 / 0.4242  0.5412 / 0.5407  13 / 13     118 / 66
+   b             581.84 / 581.84  -0.2171 / -0.2143  0.1788 / 0.1787  0.2113 / 0.2099  10 / 10     103 / 57
+   c             424.84 / 424.83  -0.1039 / -0.1042  0.3385 / 0.3385  0.3678 / 0.3678  11 / 11     112 / 57
+   d             581.45 / 581.46  -0.6101 / -0.6085  0.2799 / 0.2820  0.3714 / 0.3575  12 / 12     111 / 59
+   e             524.47 / 524.46  -0.2797 / -0.2803  0.1805 / 0.1783  0.2309 / 0.2179  10 / 11     87 / 53
+   f             472.11 / 471.76  -0.3835 / -0.3889  0.4797 / 0.4798  0.5582 / 0.5609  11 / 11     93 / 63
+   b, sample 1   583.05 / 583.06  2.9217 / 2.9244    0.2460 / 0.2632  0.2751 / 0.2748  11 / 13
+   b, sample 2   584.79 / 584.78  -3.4536 / -3.4491  0.1509 / 0.1527  0.1724 / 0.1879  13 / 13
+   b, sample 3   580.03 / 580.03  0.2755 / 0.2784    0.2091 / 0.2094  0.2884 / 0.2882  12 / 12
+   b, sample 4   581.88 / 581.88  4.2933 / 4.2952    0.1582 / 0.1584  0.2157 / 0.2161  13 / 13
+   b, sample 5   581.27 / 581.28  2.1066 / 2.1101    0.1461 / 0.1357  0.1819 / 0.1762  11 / 11
+   b, sample 6   581.05 / 581.03  -2.7044 / -2.7046  0.1579 / 0.1577  0.1824 / 0.1662  12 / 11
+   b, sample 7   582.04 / 582.04  -1.0344 / -1.0331  0.2310 / 0.2306  0.2749 / 0.2760  14 / 14
+   b, sample 8   586.23 / 586.23  -4.3733 / -4.3711  0.2672 / 0.2677  0.3135 / 0.3138  13 / 13
+   b, sample 9   580.76 / 580.75  -8.9903 / -8.9870  0.1371 / 0.1353  0.1881 / 0.1900  14 / 13
+   b, sample 10  582.43 / 582.44  -0.0420 / -0.0375  0.2278 / 0.2280  0.2769 / 0.2675  11 / 8
+   ============  ===============  =================  ===============  ===============  ==========  ========
+
+   =======  ===============  ===============  =============  =======
+   Noise    Noise (LSB rms)  Noise (uV)       LSB (uV)       CPU (s)
+   =======  ===============  ===============  =============  =======
+   tt       0.2331 / 0.2331  116.74 / 116.74  500.8 / 500.8  92 / 63
+   ss_cold  0.1842 / 0.1842  87.14 / 87.14    473.2 / 473.1  74 / 60
+   ff_hot   0.3064 / 0.3064  160.60 / 160.60  524.2 / 524.2  59 / 52
+   a        0.3792 / 0.3792  162.71 / 162.71  429.1 / 429.1  58 / 57
+   b        0.1551 / 0.1551  90.23 / 90.23    581.7 / 581.6  77 / 60
+   c        0.2117 / 0.2117  89.92 / 89.92    424.7 / 424.7  77 / 59
+   d        0.2661 / 0.2661  155.29 / 155.29  583.5 / 583.6  66 / 50
+   e        0.2080 / 0.2079  108.44 / 108.44  521.4 / 521.5  54 / 48
+   f        0.2822 / 0.2824  133.44 / 133.50  472.8 / 472.7  68 / 71
+   =======  ===============  ===============  =============  =======
+
+   Each pair is old / new. CPU is the user and system time of the whole ``signoff sim`` run, including about 1 s to
+   extract the core. The old runs went two at a time and the new ones three, beside other work, so a single value
+   may be off by a third. The ten mismatch samples took 1145 s old (124 transients) and 639 s new (121). Run side
+   by side as a pair, the detector bench at tt took 83.9 s old and 49.5 s new, 9 transients each, and the noise
+   bench 67.5 s and 62.7 s (``--out build/v/det_tt_pair`` and ``build/v/noise_tt_pair`` in each tree). The
+   detector's first deck alone took 5.9 s against 3.4 s and the noise frame 8.3 s against 4.9 s. The noise bench
+   gains little because nearly all of its CPU is in the core's trip decks.
+
+CI inside its budget
+   With the model bench folded into the convert bench, the offset, drift and low-supply conversions ended once
+   their code is taken, and the detector and noise benches on the DAC's stand-in, the clean-clone run of a1bd776
+   (run C) passed every configuration in 18 min 0 s on 8 cores and took 126.7 core-minutes (user 7539.9 s and
+   system 59.6 s from ``time``), inside the budget of 150 and 1.7 over the target of 125 that the bench targets
+   add up to. The README's CPU table gives each bench's target beside its measure. The detector's mismatch
+   samples missed their target most (22.6 against 19 core-minutes), because the stand-in leaves the core, whose
+   devices do most of the work while the latch decides, as it was. A clean-clone run of 9f1b72b held to two cores
+   (``taskset -c 0,1``), where ``make test`` runs the configurations one after another, passed every
+   configuration in 57 min 19 s and took 111.2 core-minutes, inside the 120 minutes that a CI run may last.
+   These three commits were an earlier copy of the stage that was not kept in the history; it was committed again
+   from the same files as 3c60142 and 3e32352. Run F, a clean-clone run of 3e32352 made while two other design
+   jobs ran simulations on the machine, passed every configuration in 24 min 40 s and took 161.5 core-minutes,
+   each sampled bench about 20% dearer than in run C, so the budget holds only on a machine without other load.

@@ -23,51 +23,19 @@ gated off.
 
 The comparator and detector core (`cdc_core`) is drawn, and every row that simulates it runs on its extracted
 netlist (C only, from Magic through `signoff extract`). The excitation and the DAC are still schematics with
-estimated wire loads. The model rows come from the real-number model, fitted at each corner to block
-simulations of the same netlists, and the controller's rows from its testbench in Icarus and its routed netlist.
-`doc/datasheet.md` gives the same figures as minimum, typical and maximum with their sources.
+estimated wire loads. As simulated, the converter holds 365 MOS: the DAC 204, the extracted core 129 and the
+excitation 32, with the controller in cosimulation as Verilog. The detector and noise benches run the core on a
+stand-in of the DAC's network with 44 MOS (see Detector). The model rows come from the real-number model,
+fitted at each corner to block simulations of the same netlists, and the controller's rows from its testbench
+in Icarus and its routed netlist. `doc/datasheet.md` gives the figures as minimum, typical and maximum
+with their sources.
 
-All figures below come from one clean-clone run of `.ci/run` on commit 2d6e2f1 (`make test`, which runs `signoff
-run` on the five configurations in `signoff/`), called run B in the datasheet. Its tables are
-`build/signoff/NAME/spec/table.md`. Every configuration ended in SIGNOFF PASS. It took 25 min 8 s on 8 cores and
-190.6 core-minutes of CPU (user plus system from `time`). A second clean-clone run, on 5df2eb7, whose tree
-differed only in documents, also passed every configuration and took 30 min 42 s and 232.9 core-minutes: every
-bench took about 20% more CPU than in the first, so the figure follows the state of the machine as well as the
-benches. Both are over the project's budget of 150 core-minutes, so the budget stays on the pending list. On 2
-cores such a run would take 95 to 117 minutes, at the edge of the 120 minutes that a CI run may last. The CPU by
-configuration and bench, sampled from `/proc` during the first run by `scripts/cpu_by_bench.py` (a lower bound,
-since processes shorter than a second are missed):
-
-| configuration | bench | core-minutes | each corner or sample |
-|---|---|---|---|
-| mismatch | detector | 43.7 | 10 samples at tt and 10 at b, 1.6 to 2.9 each |
-| converter | model | 28.3 | ff_hot 9.4, ss_cold 9.8, tt 9.1 |
-| converter | convert | 23.6 | ff_hot 7.9, ss_cold 7.9, tt 7.8 |
-| converter | offset | 21.1 | 30 samples at tt, 0.3 to 0.8 each |
-| crossings | detector | 12.0 | a 2.3, b 1.9, c 2.1, d 2.1, e 1.7, f 2.0 |
-| converter | drift | 10.8 | ff_hot 4.3, ss_cold 3.1, tt 3.4 |
-| converter | controller_cells | 7.8 | ff_hot 2.6, ss_cold 2.8, tt 2.4 |
-| low supply | convert | 7.7 | tt, 1.08 V 7.7 |
-| crossings | noise | 6.2 | a 1.0, b 1.0, c 1.2, d 0.9, e 0.9, f 1.2 |
-| converter | detector | 6.0 | ff_hot 2.0, ss_cold 2.2, tt 1.8 |
-| converter | inl | 4.5 | nominal and 10 samples at tt, 0.4 each |
-| all | builds, tests and signoff outside the benches | 3.6 | |
-| converter | noise | 3.1 | ff_hot 0.9, ss_cold 1.2, tt 1.0 |
-| converter | mts | 2.8 | tt 2.8 |
-| converter | planted faults | 1.3 | |
-| converter | dac | 1.2 | ff_hot 0.4, ss_cold 0.4, tt 0.4 |
-| converter | flow | 0.9 | |
-| drawn core | core | 0.7 | ff_hot 0.2, ss_cold 0.2, tt 0.2 |
-| all | | 185.6 | |
-
-Benches under 0.5 core-minutes (leakage, logic, controller cosimulation) are left out of the table.
-
-Whole-converter conversions (about 125, at 40 to 50 s each) and the detector's searches are most of it. Three
-rounds of cuts brought a conversion from about 73 s to between 40 and 50 s (step and tolerance settings, the bit clock
-stopped after `done`), the detector's search from 29 transients to 9 to 15, and the model bench's window from 20
-to 9, while the low-supply configuration, the detector's mismatch samples at b and the controller's transistor
-bench added about 37 core-minutes. The history of CI's time and each cut with its figures are in
-`doc/failures.rst`, section Checks.
+All figures below come from one clean-clone run of `.ci/run` (`make test`, which runs `signoff run` on the
+five configurations in `signoff/`), called run C in the datasheet. Every configuration ended in SIGNOFF PASS. It
+took 18 min 0 s on 8 cores and 126.7 core-minutes of CPU (user plus system from `time`). Runs C, D and E were
+made on an earlier copy of this stage's commits (a1bd776, 9f1b72b and c3d5b4c) that was not kept in the history.
+The stage was committed again as 3c60142 and 3e32352 from the same files, and run F of 3e32352 passed every
+configuration again (see CI time).
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -75,18 +43,18 @@ bench added about 37 core-minutes. The history of CI's time and each cut with it
 | code error after the endpoint fit | 1.5 LSB | 0.5 | 0 | 0.5 | convert |
 | analog power at 10 kS/s | 0.6 uW at tt | 0.342 | 0.275 | 0.824 | convert |
 | largest energy of a conversion | | 33.7 pJ | 27.5 pJ | 46.5 pJ | convert |
-| conversions run again after a numerical stop | | 0 | 0 | 0 | convert |
+| model against transistors, nine values | 1 LSB | 1 | 1 | 1 | convert |
+| conversions run again after a numerical stop (every conversion bench) | | 0 | 0 | 0 | convert, offset, drift |
 | idle power (leakage, each block on its own supply) | | 5.7 nW | 0.3 nW | 425 nW | leakage |
 | comparator noise, an estimate from .noise | 0.5 LSB rms | 0.233 | 0.184 | 0.306 | noise |
 | detector flag boundary, nearer side | at least 0.1 LSB | 0.263 | 0.361 | 0.275 | detector |
-| detector flag boundary, farther side | at most 1 LSB | 0.317 | 0.391 | 0.374 | detector |
-| detector boundaries over 10 mismatch samples at tt, every sample | 0.1 to 1 LSB | 0.202 to 0.491 | | | detector |
+| detector flag boundary, farther side | at most 1 LSB | 0.319 | 0.391 | 0.374 | detector |
+| detector boundaries over 10 mismatch samples at tt, every sample | 0.1 to 1 LSB | 0.207 to 0.492 | | | detector |
 | offset before trim, 3 sigma of 30 mismatch samples | 40 LSB | -15.2 to +15.8 | | | offset |
 | drift from -20 to 85 C after a trim at 27 C, nominal supply | 3 LSB | 0 | 0 | 1 | drift |
-| model against transistors, nine values | 1 LSB | 1 | 1 | 1 | model |
 | model's full-range INL, 10 mismatch samples (stretch) | 0.8 LSB | 0.125 to 0.4375 | | | inl |
 | model's missing codes over the full range | 0 | 0 | | | inl |
-| bit cycles saved against the saving equation (stretch) | 20% | 0.3% | | | mts |
+| bit cycles saved against the saving equation (stretch) | 20% | 0.11% | | | mts |
 | controller testbench failures | 0 | 0 | | | logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | logic |
 | routing violations of the controller | 0 | 0 | | | flow |
@@ -103,84 +71,90 @@ bench added about 37 core-minutes. The history of CI's time and each cut with it
 | code shift from trim -60 to +60 | 118 to 122 LSB | 120 | 120 | 120 | dac |
 | controller mismatches in cosimulation | 0 | 0 | | | controller |
 
+The dac rows come from the DAC and excitation schematics alone, the inl and mts rows from the model, and the
+flow, controller_cells, logic and controller rows from the controller's RTL or routed netlist. Every other row
+is on transistors with the extracted core and the excitation and DAC schematics, and the model row compares the
+model with those conversions.
+
 The same run judged the core at the crossings of the specification's ranges (`signoff/noowattcapsar_crossings.toml`,
-rows at the specification's limits, on the extracted core):
+rows at the specification's limits):
 
 | crossing | process, supply, temperature, passives | noise (LSB rms) | nearer boundary (LSB) | farther boundary (LSB) |
 |---|---|---|---|---|
-| a | ff, 1.08 V, 85 C, bcs | 0.379 | 0.425 | 0.541 |
-| b | ss, 1.32 V, -20 C, wcs | 0.155 | 0.179 | 0.211 |
+| a | ff, 1.08 V, 85 C, bcs | 0.379 | 0.424 | 0.541 |
+| b | ss, 1.32 V, -20 C, wcs | 0.155 | 0.179 | 0.210 |
 | c | ss, 1.08 V, -20 C, bcs | 0.212 | 0.339 | 0.368 |
-| d | ff, 1.32 V, 85 C, wcs | 0.266 | 0.280 | 0.371 |
-| e | ff, 1.32 V, -20 C, bcs | 0.208 | 0.181 | 0.231 |
-| f | ss, 1.08 V, 85 C, wcs | 0.282 | 0.480 | 0.558 |
+| d | ff, 1.32 V, 85 C, wcs | 0.266 | 0.282 | 0.358 |
+| e | ff, 1.32 V, -20 C, bcs | 0.208 | 0.178 | 0.218 |
+| f | ss, 1.08 V, 85 C, wcs | 0.282 | 0.480 | 0.561 |
 
-The whole converter also ran at tt, 1.08 V, 27 C (`signoff/noowattcapsar_low_supply.toml`, the function and code
-error rows at the specification's limits), where a conversion had once stopped on a numerical failure: every
-value converted in order, with a code error of 0.5 LSB, a largest energy of 26.5 pJ, 0.269 uW at 10 kS/s, and no
-conversion run again.
-
-The detector's mismatch configuration (`signoff/noowattcapsar_mismatch.toml`) holds both flag boundaries in each
-of 10 fixed-seed samples at tt and at crossing b, the narrowest corner. At b the boundaries measured 0.137 to
-0.314 LSB, every sample inside 0.1 to 1 LSB. The nearer boundary's mean less three standard deviations, printed
-by stretch rows, is 0.053 LSB at tt and 0.049 LSB at b, below the 0.1 LSB that each sample holds, so the
-datasheet gives it as the window's spread.
-
-The drawn core (`signoff/cdc_core.toml`) has no DRC error in the kit's KLayout deck, matches its schematic in
-netgen (125 devices, 8 ports), decides correctly and unflagged on its own bench at plus and minus 0.5, 2 and 20
-mV at all three corners, and measures 46.95 by 101.20 um (4751 um2). The project's own rule script finds no LU.b
-and no wide-metal spacing violation on it. Each planted fault was caught: the layout fault (one integration
-capacitor on the wrong ramp) fails LVS, the trim fault (sign bit not inverted) fails trim_range, the bridge fault
-(the p-side bridge capacitor one unit too large) gives the model 64 missing codes, and the controller fault (a
-flagged decision clears its trial bit) fails the controller's testbench, as does the second controller fault (the
-trial bits not returned to mid code at the edge that ends a conversion), through the back-to-back case of a large
-then a small input.
+At tt, 1.08 V, 27 C (`signoff/noowattcapsar_low_supply.toml`) every value converted in order with a code error of
+0.5 LSB. Over the 10 fixed-seed mismatch samples at crossing b, the narrowest corner, the flag boundaries
+measured 0.135 to 0.314 LSB. The drawn core has no DRC error in the kit's KLayout deck, matches its schematic
+in netgen, and measures 46.95 by 101.20 um. Each planted fault was caught: the layout fault fails LVS, the trim fault
+trim_range, the bridge fault the model's missing codes, and both controller faults the controller's testbench.
 
 ![cdc_core layout](doc/cdc_core.png)
 
-At tt the nine values give codes from 90 (-1 pF) to 934 (+1 pF), and 0 pF gives 512 after one flagged decision.
-The convert bench prints each value's code, error, decisions and flag. Rows other than those of the specification
-(the detector mismatch rows, the idle power, the model's missing codes, the DAC rows, the controller's
-cosimulation and transistor rows, and the low-supply rows) are the project's own. Power is a row at tt only, and
-the ff_hot figure is given because leakage at 85 C dominates it.
+Not run in CI: the whole converter at the crossings and over mismatch beyond the offset bench (`make
+crossings-convert` and `make mc`, recorded in `records/`), and the detector over mismatch at crossings other than b.
 
-The noise estimate is the first stage's .noise integrated over its integration window, with the latch's noise at
-hand-off, its shot noise while it discharges before regeneration, and the ramps' reset kT/C, added in quadrature.
-The latch terms are referred to the input by a measured sensitivity: a charge moved between the latch outputs just
-after precharge releases, and the trip point found again by bisection (1/53 of the output step at tt, 1/37 at
-ff_hot). A decision takes 1.43 pJ at tt on the extracted core.
+### Model against transistors
 
-The model agrees with the transistors within 1 LSB at each corner. It is fitted noiseless to noiseless
-transients, and the values that differ by one code lie within a few tenths of an LSB of a transition or of a
-flag boundary. The model's INL comes from the DAC weights of each mismatch sample of the schematic, measured on
-transistors, and the saving sweep converts 10,000 inputs over plus and minus 1 pF with the comparator's
-measured noise and window (measured 5.66% of the bit cycles saved against 5.65% from the saving equation of the
-reference thesis on power-efficient SAR algorithms, section 3.2.2, Eq. 3-1, for the window of 0.57 LSB that
-the model's fit measured at tt). `make inl` and `make mts-saving`
-repeat these and add them to `records/`.
+The model is fitted noiseless to noiseless transients, so a value that lands within a few tenths of an LSB of a
+transition or a flag boundary can come out one code apart. The agreement row now reads the convert bench, which
+fits the model beside its own nine conversions. Before, a model bench converted the same nine values again.
 
-The whole converter was also run at the six crossings, outside CI (`make crossings-convert` on commit 5df2eb7,
-with the conversion settings and the controller of this run, recorded in `records/crossings_convert.csv`): every
-value converted in order, none was run again, and the code error after the endpoint fit was 0.5 to 0.875 LSB
-against the 1.5 LSB limit, the worst at c to f, as on 382e247 before the changes. Analog power at 10 kS/s there
-was 0.257 to 0.865 uW, the highest at d (ff, 1.32 V, 85 C).
+| corner | model bench, run B on 2d6e2f1 | convert bench, run C on a1bd776 | limit |
+|---|---|---|---|
+| tt | 1 | 1 | 1 LSB |
+| ss_cold | 1 | 1 | 1 LSB |
+| ff_hot | 1 | 1 | 1 LSB |
 
-The controller has one clock gate at the `clk` pin and nothing else on the free-running clock, and behind it
-gates for the sequence, the count, the search, each pair of trial bits and the result, so that a trial bit is
-clocked only on the edges where it can change: when the bit above it is decided, when it is decided itself,
-and at the edge that returns it to mid code at the end of a conversion. It takes 26.8 pJ a conversion period at
-the typical Liberty (49.2 pJ before), with 23 hold-fix delay gates and 10 buffers among 228 cells. At the slow
-Liberty (1.08 V, 125 C) it takes 0.379 uW at 10 kS/s, 204 nW of it leakage, at the typical 0.268 uW (45 nW) and
-at the fast (1.32 V, -40 C) 0.376 uW (100 nW). The Liberty corners are not the analog corners, so the
-`controller_cells` bench simulates the routed netlist on the kit's standard-cell transistors at tt, ss_cold and
-ff_hot (table above): at ff_hot it idles at 2.46 uW, which is why the next stage puts its state logic behind a
-switched supply. That bench reads `spice/sar_controller_cells.sp`, generated from the flow's results by
-`scripts/controller_netlist.py`; the flow bench writes it again from its own routed netlist and fails if the two
-differ.
+### CI time
 
-Not run in CI: the whole converter at the crossings (above) and over mismatch beyond the offset bench (`make mc`,
-five samples at tt, recorded in `records/mismatch_convert.csv`), and the detector over mismatch at crossings
-other than b.
+CI has a budget of 150 core-minutes, so that a machine with 2 cores finishes inside the 120 minutes that a CI
+run may last. Each bench has a CPU target, set from run B's figures before this stage's cuts and adding up to
+125 core-minutes. The measure is run C's, sampled from `/proc` by `scripts/cpu_by_bench.py` (a lower bound, since
+processes shorter than a second are missed). Machines differ: the convert bench of 54f4a23 at tt took 6.2
+core-minutes on the machine of run C against 7.8 in run B, and one conversion at 0.25 pF and tt took 34.8 s.
+
+| configuration | bench | run B | target | run C | run C, each corner or sample |
+|---|---|---|---|---|---|
+| converter | convert | 23.6 | 28 | 28.0 | tt 9.1, ss_cold 9.7, ff_hot 9.3 |
+| converter | model | 28.3 | 0 | | folded into convert |
+| mismatch | detector | 43.7 | 19 | 22.6 | 0.7 to 1.5 |
+| converter | offset | 21.1 | 19.5 | 18.0 | 0.2 to 0.7 |
+| converter | drift | 10.8 | 10 | 9.0 | tt 2.9, ss_cold 2.6, ff_hot 3.6 |
+| converter | controller_cells | 7.8 | 7.8 | 7.8 | tt 2.4, ss_cold 2.8, ff_hot 2.6 |
+| low supply | convert | 7.7 | 7.4 | 6.7 | |
+| crossings | detector | 12.0 | 6 | 5.7 | 0.9 to 1.1 |
+| crossings | noise | 6.2 | 5.8 | 5.4 | 0.8 to 1.1 |
+| converter | inl | 4.5 | 4.5 | 3.9 | 0.3 to 0.4 |
+| converter | detector | 6.0 | 3.3 | 3.0 | tt 0.9, ss_cold 1.1, ff_hot 1.1 |
+| converter | noise | 3.1 | 2.9 | 2.7 | tt 0.9, ss_cold 1.0, ff_hot 0.8 |
+| all | builds, tests, signoff outside the benches, and benches under 0.5 | 3.9 | 3.9 | 3.1 | |
+| converter | mts | 2.8 | 2.8 | 1.8 | |
+| converter | planted faults | 1.3 | 1.3 | 1.4 | |
+| converter | dac | 1.2 | 1.2 | 1.0 | |
+| converter | flow | 0.9 | 0.9 | 0.8 | |
+| drawn core | core | 0.7 | 0.7 | 0.7 | |
+| all | sampled | 185.6 | 125.0 | 121.7 | |
+| all | user plus system from `time` | 190.6 | 125 | 126.7 | |
+
+Run C is inside the budget of 150 core-minutes and 1.7 over the target of 125 by `time`. The detector's
+mismatch samples are most of the miss (22.6 against 19): the DAC's stand-in takes 160 of the 365 MOS out of a
+transient, but the core's devices do most of the work around the latch's decision, so a transient costs about
+60% of what it did. On 2 cores `make test` runs the five configurations one after another. A clean-clone run
+of 9f1b72b held to two cores of the same machine (`taskset -c 0,1`, so `nproc` gave 2), called run D, passed
+every configuration in 57 min 19 s and took 111.2 core-minutes (user 6623.3 s and system 50.3 s from `time`). A
+last clean-clone run on 8 cores, of c3d5b4c after a review of the change, passed every configuration in 16 min
+38 s and took 117.1 core-minutes. Run F, a clean-clone run of 3e32352 on 8 cores made while two other design
+jobs ran simulations on the same machine, passed every configuration in 24 min 40 s and took 161.5 core-minutes
+(user 9620.6 s and system 71.6 s). Its sampled benches each came out about 20% dearer than in run C (convert
+34.1, mismatch detector 29.3, offset 23.8), so it shows how far the figure follows the machine's load rather than
+a change in what the benches simulate. Each cut and its figures before and after are in `doc/failures.rst`,
+section Checks.
 
 ## Setting up
 
@@ -197,7 +171,7 @@ make typ          # whole converter at tt: each value's code, error, decisions, 
 make corners      # the same table at tt, ss_cold and ff_hot
 make mc           # offset over its 30 mismatch samples, then the table over 5 mismatch samples at tt, recorded
 make core         # draws cdc_core, runs the rule script, writes doc/cdc_core.png and the extracted netlist
-make model        # fits the model at CORNER (default tt) and compares it with nine transistor conversions
+make model        # the convert bench at CORNER (default tt): conversions, model fit and their agreement
 make inl          # the model's full-range INL over 10 mismatch samples, added to records/inl.csv
 make mts-saving   # 10,000 model conversions against the saving equation, added to records/mts_saving.csv
 make crossings-convert  # the whole converter at the six crossings (outside CI), added to records/
@@ -210,6 +184,7 @@ make test         # the core, the project's tests, the pending list, then signof
 `make test` is what CI calls (`.ci/run` installs the packages first). It runs `signoff run` side by side on
 the drawn core's configuration, the crossings configuration, the detector's mismatch configuration, the
 low-supply configuration and the converter's configuration, and prints the five reports once all have ended.
+On fewer than 8 cores it runs them one after another instead (`CORES=N` overrides the count from `nproc`).
 
 A whole-converter conversion runs with a 50 ns maximum step, trtol 2 and vntol 1e-5, and its bit clock stops
 once `done` has risen. A conversion that stops on a numerical failure is run again with tighter step control,
@@ -263,14 +238,21 @@ input devices on both ramps, to start its stack nodes where the comparator's are
 ten samples of the detector bench on the extracted core (a `signoff sim` run with the bench's earlier 0.1 ns
 breakpoints), and missed the 0.1 LSB row in one of them.
 
+The detector and noise benches hold the DAC at code 512 and trim 0, where only `dac0` steps, so they run the
+core on `dac_network` (`benches/dac_network.inc`) in place of the DAC. It keeps every unit capacitor, the
+bridge, the wire loads, the input buffers, the LSB-node reset switches and both `dac0` plate drivers, and gives
+each group of plates that rests on a rail or moves once at `excite` one driver of its own. A detector transient
+then simulates 205 MOS instead of 365, and its figures agree with those on the whole DAC within the
+search's brackets at every corner, crossing and mismatch sample at b (design failures, section Checks).
+
 ### Model
 
 `rtl/cdc_model.sv` is a real-number model of `cdc_analog` for the chip's top-level simulations. Each sense node
 is a charge balance, avdd (sensor + offset + switched capacitance) / (sensor + rest), where the switched
 capacitance is the sum of the DAC bit weights and the trim weight at the present code and trim. The comparator
 compares the two nodes against its trip point with Gaussian noise, and the detector flags a decision whose
-input lies between its two measured boundaries. The model bench (`make model CORNER=tt`) fits every parameter
-at one corner from short block simulations on the same netlists that the other benches use:
+input lies between its two measured boundaries. The convert bench (`make model CORNER=tt`) fits every parameter
+at its corner from short block simulations on the same netlists that the other benches use:
 
 | parameters | block simulation |
 |---|---|
@@ -279,13 +261,13 @@ at one corner from short block simulations on the same netlists that the other b
 | trip point, flag boundaries below and above it | the detector bench's own search on the sensor difference (trip point to 0.008 LSB, flag boundaries to 0.02 LSB) |
 | noise | the noise bench, an estimate from .noise |
 
-It then converts the nine values on transistors, each in its own ngspice process, runs the model in Icarus on
-the same values and at trim -60 and +60, and prints the largest code difference. The comparison runs the model
+Beside the fit it converts the nine values and both trim ends on transistors, runs the model in Icarus on
+the same values and trims, and prints the largest code difference on the nine values. The comparison runs the model
 without noise, because ngspice's devices are silent in a transient. A value that lands within a few tenths of an
 LSB of a transition can come out one code apart, so the agreement is 1 LSB at each corner rather than 0.
 
 The controller's testbench (`benches/logic_tb.sv`) runs around the model with the parameters in
-`tests/cases/model_parameters_tt.txt`, written by the model bench at tt.
+`tests/cases/model_parameters_tt.txt`, written by the model fit at tt.
 
 ### Blocks
 
@@ -298,7 +280,7 @@ The controller's testbench (`benches/logic_tb.sv`) runs around the model with th
 | `cdc_core` | comparator and detector, drawn by `layout/cdc_core.tcl` |
 | `cdc_analog` | the analog top: excitation, DAC and core, with the comparator's `drop` joined to `meta` |
 | `sar_controller` | SAR register with metastable-then-set, cycle counter and eleven of the kit's integrated clock gates (sg13g2_lgcp_1): the state gate at the clk pin, and the count, sequence, search, trial and result gates behind it |
-| `cdc_model` | real-number model of `cdc_analog` for top-level simulation, with parameters fitted at a corner by the model bench |
+| `cdc_model` | real-number model of `cdc_analog` for top-level simulation, with parameters fitted at a corner by the convert bench |
 
 The trim is a static two's complement word from -60 to +60 (`trim[6:0]`), and the code rises 1 LSB for each
 trim step. A chip that reads 30 LSB high therefore needs trim -30. The sign bit drives its 64 units inverted, so
@@ -364,7 +346,7 @@ at 0 pF is exactly mid code on the mismatch-free schematic.
 | `rtl/` | `sar_controller.sv`, its cosimulation wrapper `sar_cosim.sv`, and the real-number model `cdc_model.sv` |
 | `flow/` | the controller's stock OpenROAD flow settings, its SDC and the timing, power and activity scripts that `benches/flow.py` runs |
 | `records/` | results of the long sweeps (`make inl`, `make mts-saving`, `make crossings-convert`, `make mc`), a row for each figure with its run's date and commit, failures too |
-| `benches/` | ngspice decks and command benches, with the converter fixture and the controller's d_cosim subcircuit, the model bench and its Icarus runner, the controller's self-checking testbench and reset test |
+| `benches/` | ngspice decks and command benches, with the converter fixture, the DAC's stand-in for the detector and noise benches (`dac_network.inc`) and the controller's d_cosim subcircuit, the model's fit and its Icarus runner, the controller's self-checking testbench and reset test |
 | `meas/` | measurement code (endpoint fit, power, bisection, trim, drift, noise terms, the core's netlist as the benches see it, the model's fit and runs, linearity and the metastable-then-set saving), tested in `tests/` |
 | `signoff/` | the converter's configuration with the locked limits, the crossings, mismatch and low-supply configurations, the drawn core's configuration, and the pending list |
 | `doc/` | the datasheet and its plots, the design review tables, the design failures met, and the core's layout picture |

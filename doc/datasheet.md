@@ -71,7 +71,7 @@ The code is ratiometric to avdd and rises with the sensor on the p side. At typi
 
 The real-number model has the analog top's control pins and takes the supply and the two sensors as reals
 (`avdd` in V, `sensor_p` and `sensor_n` in pF). It reads its parameters from the file named by the plusarg
-`+params=FILE`, which `make model CORNER=name` writes for a corner (`build/signoff/model_NAME/spec/model/NAME/model_parameters.txt`),
+`+params=FILE`, which `make model CORNER=name` writes for a corner (`build/signoff/model_NAME/spec/convert/NAME/model_parameters.txt`),
 and `+seed=N` and `+noiseless` set its comparator noise. Each sense node is the charge balance
 avdd (sensor + offset + switched DAC and trim capacitance) / (sensor + rest), with the offset, the rest of the
 node's capacitance and every bit and trim weight fitted to the transistors at that corner. The comparator
@@ -100,6 +100,9 @@ The three corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, wcs pass
 
 All figures below come from one clean-clone run of `.ci/run` (`make test`) on commit 2d6e2f1, called
 run B here, unless another run is named. Its reports and each bench's log are in `build/signoff/NAME/`.
+Run C, a clean-clone run on a1bd776 (an earlier copy of 3e32352 that was not kept in the history), ran every bench again with the model fitted in the convert bench and
+the detector and noise benches on the DAC's stand-in. The model's agreement comes from it, and the README gives
+its figures.
 Source: "extracted" is the whole converter or the core on transistors with the core's extracted netlist and
 the excitation and DAC schematics with estimated wire loads, "schematic" is the DAC and excitation schematics
 alone, "model" is the real-number model, and "routed" is the controller's routed netlist. Minimum and maximum
@@ -114,7 +117,7 @@ are over the three corners, and over the six crossings too where the crossings c
 | LSB at the comparator input | 473 | 504 | 522 | uV | extracted | detector bench, corners |
 | analog power at 10 kS/s (limit 0.6 at tt) | 0.257 | 0.342 | 0.865 | uW | extracted | convert bench, corners; crossings from `make crossings-convert` |
 | largest analog energy of a conversion | 27.5 | 33.7 | 46.5 | pJ | extracted | convert bench, corners |
-| conversions run again after a numerical stop | 0 | 0 | 0 | | extracted | convert, offset, drift and model benches, corners |
+| conversions run again after a numerical stop | 0 | 0 | 0 | | extracted | convert, offset, drift and model benches, corners (run B) |
 | code error at tt, 1.08 V, 27 C (limit 1.5) | | 0.5 | | LSB | extracted | convert bench, low-supply configuration |
 | analog idle power | 0.3 | 5.7 | 425 | nW | extracted | leakage bench, corners, each block on its own supply |
 | controller power at 10 kS/s, Liberty corners | 0.268 | 0.268 | 0.379 | uW | routed | flow bench: typical (1.2 V, 25 C), fast 0.376 (1.32 V, -40 C), slow 0.379 (1.08 V, 125 C) |
@@ -134,7 +137,7 @@ are over the three corners, and over the six crossings too where the crossings c
 | code drift from -20 to 85 C after a trim at 27 C (limit 3) | 0 | 0 | 1 | LSB | extracted | drift bench, corners at 1.2 V |
 | trim step at the sign carry | 1.000 | 1.000 | 1.000 | LSB | schematic | DAC bench, corners |
 | code shift from trim -60 to +60 | 120 | 120 | 120 | LSB | schematic | DAC bench, corners |
-| model against transistors, nine values (limit 1) | 1 | 1 | 1 | LSB | model and extracted | model bench, corners |
+| model against transistors, nine values (limit 1) | 1 | 1 | 1 | LSB | model and extracted | convert bench, corners (run C) |
 | INL after the endpoint fit, 10 mismatch samples at tt (stretch limit 0.8) | 0.06 | | 0.44 | LSB | model | inl bench, DAC weights from each sample's schematic |
 | DNL, 10 mismatch samples at tt | 0.06 | | 0.75 | LSB | model | inl bench |
 | missing codes, nominal and 10 mismatch samples | 0 | 0 | 0 | codes | model | inl bench |
@@ -148,6 +151,12 @@ are over the three corners, and over the six crossings too where the crossings c
 The INL sweep steps the input in sixteenths of an LSB, so 0.06 LSB is the sweep's own resolution and the
 nominal DAC shows nothing larger. The saving equation is Eq. 3-1 of the reference thesis on power-efficient SAR
 algorithms (section 3.2.2), with alpha taken as half the measured window.
+
+The noise figure is an estimate, because ngspice's devices are silent in a transient. It adds in quadrature the
+first stage's .noise integrated over its integration window, the latch's noise at hand-off, its shot noise while
+it discharges before regeneration, and the ramps' reset kT/C. The latch terms are referred to the input by a
+measured sensitivity: a charge is moved between the latch outputs just after precharge releases, and the trip
+point is found again by bisection (1/53 of the output step at tt and 1/37 at ff_hot in run B).
 
 Over the 10 fixed-seed mismatch samples the nearer flag boundary measured 0.202 to 0.409 LSB at tt and 0.137 to
 0.267 LSB at crossing b (ss, 1.32 V, -20 C, wcs). Every sample holds the 0.1 LSB limit, but the mean less three
@@ -210,7 +219,8 @@ mismatch samples and its saving sweep at tt, the controller's testbench and rese
 cosimulation bench in ngspice, its routed netlist on the kit's standard-cell transistors at each corner, the
 stock OpenROAD flow with power at three Liberty corners, and the five planted faults (trim sign, layout, bridge
 capacitor and two in the controller), each of which was caught. `make inl` and `make mts-saving` repeat the two
-model sweeps and add their figures to `records/`.
+model sweeps and add their figures to `records/`. Run C ran the same benches and faults, with the model bench's
+fit and comparison in the convert bench.
 
 The whole converter at the six crossings ran outside CI, by `make crossings-convert` on commit 5df2eb7 (record
 in `records/crossings_convert.csv`, which also holds the run on 382e247 before this stage's changes): every
