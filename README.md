@@ -35,7 +35,8 @@ five configurations in `signoff/`), called run C in the datasheet. Every configu
 took 18 min 0 s on 8 cores and 126.7 core-minutes of CPU (user plus system from `time`). Runs C, D and E were
 made on an earlier copy of this stage's commits (a1bd776, 9f1b72b and c3d5b4c) that was not kept in the history.
 The stage was committed again as 3c60142 and 3e32352 from the same files, and run F of 3e32352 passed every
-configuration again (see CI time).
+configuration again (see CI time), and run G of cf1c134, with no other load on the machine, passed every
+configuration in 17 min 3 s and 118.9 core-minutes.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -119,28 +120,28 @@ run may last. Each bench has a CPU target, set from run B's figures before this 
 processes shorter than a second are missed). Machines differ: the convert bench of 54f4a23 at tt took 6.2
 core-minutes on the machine of run C against 7.8 in run B, and one conversion at 0.25 pF and tt took 34.8 s.
 
-| configuration | bench | run B | target | run C | run C, each corner or sample |
-|---|---|---|---|---|---|
-| converter | convert | 23.6 | 28 | 28.0 | tt 9.1, ss_cold 9.7, ff_hot 9.3 |
-| converter | model | 28.3 | 0 | | folded into convert |
-| mismatch | detector | 43.7 | 19 | 22.6 | 0.7 to 1.5 |
-| converter | offset | 21.1 | 19.5 | 18.0 | 0.2 to 0.7 |
-| converter | drift | 10.8 | 10 | 9.0 | tt 2.9, ss_cold 2.6, ff_hot 3.6 |
-| converter | controller_cells | 7.8 | 7.8 | 7.8 | tt 2.4, ss_cold 2.8, ff_hot 2.6 |
-| low supply | convert | 7.7 | 7.4 | 6.7 | |
-| crossings | detector | 12.0 | 6 | 5.7 | 0.9 to 1.1 |
-| crossings | noise | 6.2 | 5.8 | 5.4 | 0.8 to 1.1 |
-| converter | inl | 4.5 | 4.5 | 3.9 | 0.3 to 0.4 |
-| converter | detector | 6.0 | 3.3 | 3.0 | tt 0.9, ss_cold 1.1, ff_hot 1.1 |
-| converter | noise | 3.1 | 2.9 | 2.7 | tt 0.9, ss_cold 1.0, ff_hot 0.8 |
-| all | builds, tests, signoff outside the benches, and benches under 0.5 | 3.9 | 3.9 | 3.1 | |
-| converter | mts | 2.8 | 2.8 | 1.8 | |
-| converter | planted faults | 1.3 | 1.3 | 1.4 | |
-| converter | dac | 1.2 | 1.2 | 1.0 | |
-| converter | flow | 0.9 | 0.9 | 0.8 | |
-| drawn core | core | 0.7 | 0.7 | 0.7 | |
-| all | sampled | 185.6 | 125.0 | 121.7 | |
-| all | user plus system from `time` | 190.6 | 125 | 126.7 | |
+| configuration | bench | run B | target | run C | run C, each corner or sample | run G |
+|---|---|---|---|---|---|---|
+| converter | convert | 23.6 | 28 | 28.0 | tt 9.1, ss_cold 9.7, ff_hot 9.3 | 26.2 |
+| converter | model | 28.3 | 0 | | folded into convert |  |
+| mismatch | detector | 43.7 | 19 | 22.6 | 0.7 to 1.5 | 20.7 |
+| converter | offset | 21.1 | 19.5 | 18.0 | 0.2 to 0.7 | 17.6 |
+| converter | drift | 10.8 | 10 | 9.0 | tt 2.9, ss_cold 2.6, ff_hot 3.6 | 9.3 |
+| converter | controller_cells | 7.8 | 7.8 | 7.8 | tt 2.4, ss_cold 2.8, ff_hot 2.6 | 7.7 |
+| low supply | convert | 7.7 | 7.4 | 6.7 | | 6.4 |
+| crossings | detector | 12.0 | 6 | 5.7 | 0.9 to 1.1 | 5.4 |
+| crossings | noise | 6.2 | 5.8 | 5.4 | 0.8 to 1.1 | 4.5 |
+| converter | inl | 4.5 | 4.5 | 3.9 | 0.3 to 0.4 | 3.9 |
+| converter | detector | 6.0 | 3.3 | 3.0 | tt 0.9, ss_cold 1.1, ff_hot 1.1 | 2.7 |
+| converter | noise | 3.1 | 2.9 | 2.7 | tt 0.9, ss_cold 1.0, ff_hot 0.8 | 2.2 |
+| all | builds, tests, signoff outside the benches, and benches under 0.5 | 3.9 | 3.9 | 3.1 | | 2.9 |
+| converter | mts | 2.8 | 2.8 | 1.8 | | 1.5 |
+| converter | planted faults | 1.3 | 1.3 | 1.4 | | 1.2 |
+| converter | dac | 1.2 | 1.2 | 1.0 | | 0.8 |
+| converter | flow | 0.9 | 0.9 | 0.8 | | 0.6 |
+| drawn core | core | 0.7 | 0.7 | 0.7 | | 0.6 |
+| all | sampled | 185.6 | 125.0 | 121.7 | | 114.2 |
+| all | user plus system from `time` | 190.6 | 125 | 126.7 | | 118.9 |
 
 Run C is inside the budget of 150 core-minutes and 1.7 over the target of 125 by `time`. The detector's
 mismatch samples are most of the miss (22.6 against 19): the DAC's stand-in takes 160 of the 365 MOS out of a
@@ -153,8 +154,10 @@ last clean-clone run on 8 cores, of c3d5b4c after a review of the change, passed
 jobs ran simulations on the same machine, passed every configuration in 24 min 40 s and took 161.5 core-minutes
 (user 9620.6 s and system 71.6 s). Its sampled benches each came out about 20% dearer than in run C (convert
 34.1, mismatch detector 29.3, offset 23.8), so it shows how far the figure follows the machine's load rather than
-a change in what the benches simulate. Each cut and its figures before and after are in `doc/failures.rst`,
-section Checks.
+a change in what the benches simulate. Run G, a clean-clone run of cf1c134 on 8 cores with no other load on the
+machine and an empty HOME, passed every configuration in 17 min 3 s and took 118.9 core-minutes (user 7071.9 s
+and system 59.6 s from `time`; 114.2 sampled, column run G), inside the target of 125. Each cut and its figures
+before and after are in `doc/failures.rst`, section Checks.
 
 ## Setting up
 
