@@ -198,6 +198,11 @@ those runs. The crossings are kept as corners of a configuration of their own.
      - Idle leakage is 485 nW at ff_hot, so the analog supply alone is 0.81 uW there.
      - Power at every corner, with leakage by block, goes in the datasheet.
      - convert bench at every corner, leakage bench (idle power by block) at every corner, datasheet
+   * - C8
+     - minor
+     - The drift rows did not say how drift is taken, and come from corners where nothing is trimmed.
+     - Both rows name the measure and the corners without mismatch.
+     - datasheet and README drift rows (run K)
 
 Review of the detector redesign
 -------------------------------

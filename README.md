@@ -52,7 +52,7 @@ configuration in 17 min 3 s and 118.9 core-minutes.
 | detector flag boundary, farther side | at most 1 LSB | 0.319 | 0.391 | 0.374 | detector |
 | detector boundaries over 10 mismatch samples at tt, every sample | 0.1 to 1 LSB | 0.207 to 0.492 | | | detector |
 | offset before trim, 3 sigma of 30 mismatch samples | 40 LSB | -15.2 to +15.8 | | | offset |
-| drift from -20 to 85 C after a trim at 27 C, nominal supply | 3 LSB | 0 | 0 | 1 | drift |
+| drift after a trim at 27 C: largest change from the code at 27 C over -20 to 85 C, nominal supply, no mismatch | 3 LSB | 0 | 0 | 1 | drift |
 | model's full-range INL, 10 mismatch samples (stretch) | 0.8 LSB | 0.125 to 0.4375 | | | inl |
 | model's missing codes over the full range | 0 | 0 | | | inl |
 | bit cycles saved against the saving equation (stretch) | 20% | 0.11% | | | mts |
@@ -76,6 +76,8 @@ The dac rows come from the DAC and excitation schematics alone, the inl and mts 
 flow, controller_cells, logic and controller rows from the controller's RTL or routed netlist. Every other row
 is on transistors with the extracted core and the excitation and DAC schematics, and the model row compares the
 model with those conversions.
+The drift row is measured at the three corners without mismatch, where the 0 pF code at 27 C is already 512
+and the one-point trim found is 0 (run K in the datasheet); a part trimmed for a mismatch offset drifts further.
 
 The same run judged the core at the crossings of the specification's ranges (`signoff/noowattcapsar_crossings.toml`,
 rows at the specification's limits):

@@ -134,7 +134,7 @@ are over the three corners, and over the six crossings too where the crossings c
 | detector boundaries over 10 mismatch samples at crossing b | 0.137 | | 0.314 | LSB | extracted | detector bench, mismatch configuration |
 | nearer boundary, mean less 3 sigma of 10 mismatch samples (tt, b) | 0.049 | 0.053 | | LSB | extracted | detector bench, mismatch configuration, stretch rows |
 | offset before trim, 3 sigma of 30 mismatch samples (limit 40) | -15.2 | | +15.8 | LSB | extracted | offset bench, tt |
-| code drift from -20 to 85 C after a trim at 27 C (limit 3) | 0 | 0 | 1 | LSB | extracted | drift bench, corners at 1.2 V |
+| code drift after a trim at 27 C: largest change from the code at 27 C over -20 to 85 C (limit 3) | 0 | 0 | 1 | LSB | extracted | drift bench, corners at 1.2 V, no mismatch |
 | trim step at the sign carry | 1.000 | 1.000 | 1.000 | LSB | schematic | DAC bench, corners |
 | code shift from trim -60 to +60 | 120 | 120 | 120 | LSB | schematic | DAC bench, corners |
 | model against transistors, nine values (limit 1) | 1 | 1 | 1 | LSB | model and extracted | convert bench, corners (run C) |
@@ -147,6 +147,11 @@ are over the three corners, and over the six crossings too where the crossings c
 | controller hold slack, worst of slow and fast with 5% derate | | 0.113 | | ns | routed | flow bench |
 | controller routing violations | | 0 | | | routed | flow bench |
 | core area (comparator and detector) | | 46.95 x 101.20 | | um | layout | make core |
+
+The drift row is the largest change of the code at 0 and 0.75 pF from its value at 27 C, at the three corners
+without mismatch, where the 0 pF code at 27 C is already 512 and the one-point trim found is 0 (run K:
+`signoff sim signoff/noowattcapsar.toml drift --corner tt,ss_cold,ff_hot` on a8685fa, drift 0, 0 and 1 LSB
+again). A part trimmed for a mismatch offset drifts further than this.
 
 The INL sweep steps the input in sixteenths of an LSB, so 0.06 LSB is the sweep's own resolution and the
 nominal DAC shows nothing larger. The saving equation is Eq. 3-1 of the reference thesis on power-efficient SAR
